@@ -1,0 +1,120 @@
+* Whole filter through its four modes, loaded serially, with test_en released in each clock half
+.include ../ip/sc_filter.spice
+
+.model mode_control_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mode_control.vvp"]
+
+vdd vdd 0 {vdd}
+
+* clock, 100 kHz, rising edge k at 5 + 10 (k - 1) us
+vclk clk_s 0 pulse(0 {vdd} 5u 1n 1n 4.999u 10u)
+rclk clk_s clk 50
+
+* input steps: 0.75 V, 1.05 V while buffered, 0.7 V while held
+vvin vin_s 0 pwl(0 0.75 150u 0.75 150.1u 1.05 350u 1.05 350.1u 0.7)
+rvin vin_s vin 1k
+vrefl vrefl 0 0.65
+vrefh vrefh 0 1.15
+
+* tester pins, changed on falling clk edges
+* buffer (01): test_en up at 102 us, bits at edges 13 and 14, released at 247 us while clk is high
+* hold (10): test_en up at 302 us, bits at edges 33 and 34, released at 441 us while clk is low
+* step (11): test_en up at 502 us, bits at edges 53 and 54
+vtest test_en_s 0 pwl(0 0 102u 0 102.001u {vdd} 247u {vdd} 247.001u 0 302u 0 302.001u {vdd}
++ 441u {vdd} 441.001u 0 502u 0 502.001u {vdd})
+rtest test_en_s test_en 1k
+vmode mode_in_s 0 pwl(0 0 130u 0 130.001u {vdd} 140u {vdd} 140.001u 0 320u 0 320.001u {vdd}
++ 330u {vdd} 330.001u 0 520u 0 520.001u {vdd})
+rmode mode_in_s mode_in 1k
+
+xdut vin vrefl vrefh clk test_en mode_in out test_pin vdd 0 sc_filter
+csar out 0 10p
+cpin test_pin 0 100p
+.ic v(test_pin)=0
+
+.save v(out) v(test_pin)
+.tran 20n 860u
+
+.control
+set num_threads=1
+run
+
+* samples at the end of phase 2, 5 ns before rising edge k
+meas tran normal_v find v(out) at=94.995u
+meas tran held_first_v find v(out) at=144.995u
+meas tran held_last_v find v(out) at=244.995u
+meas tran pin_buffer_v find v(test_pin) at=244.995u
+meas tran after_buffer_v find v(out) at=264.995u
+meas tran hold_first_v find v(out) at=344.995u
+meas tran hold_last_v find v(out) at=434.995u
+meas tran pin_hold_v find v(test_pin) at=434.995u
+meas tran after_hold_v find v(out) at=454.995u
+meas tran step_low_v find v(out) at=694.995u
+meas tran step_high_v find v(out) at=854.995u
+
+* expected levels
+* The first phase 2 after a release integrates a fresh sample of the new input onto the held charge.
+let expected_after_buffer = (12*held_last_v + 10*1.05)/22
+let expected_after_hold = (12*hold_last_v + 10*0.7)/22
+let after_buffer_error_mv = 1000*(after_buffer_v - expected_after_buffer)
+let after_hold_error_mv = 1000*(after_hold_v - expected_after_hold)
+let after_release_error_mv = abs(after_buffer_error_mv)
+if abs(after_hold_error_mv) > after_release_error_mv
+  let after_release_error_mv = abs(after_hold_error_mv)
+end
+
+* checks
+let failures = 0
+let checks = 0
+let checks = checks + 1
+if abs(normal_v - 0.75) > 5m
+  echo "check failed: normal mode level"
+  let failures = failures + 1
+end
+let checks = checks + 1
+if abs(held_last_v - held_first_v) > 1m
+  echo "check failed: buffer mode holds out"
+  let failures = failures + 1
+end
+let checks = checks + 1
+if abs(pin_buffer_v - held_last_v) > 2m
+  echo "check failed: buffer mode drives the test pin"
+  let failures = failures + 1
+end
+let checks = checks + 1
+if abs(after_buffer_error_mv) > 5
+  echo "check failed: first sample after buffer mode"
+  let failures = failures + 1
+end
+let checks = checks + 1
+if abs(hold_last_v - hold_first_v) > 1m
+  echo "check failed: hold mode holds out"
+  let failures = failures + 1
+end
+let checks = checks + 1
+if abs(pin_hold_v - hold_last_v) < 0.1
+  echo "check failed: test pin isolated in hold mode"
+  let failures = failures + 1
+end
+let checks = checks + 1
+if abs(after_hold_error_mv) > 5
+  echo "check failed: first sample after hold mode"
+  let failures = failures + 1
+end
+let checks = checks + 1
+if abs(step_low_v - 0.65) > 5m
+  echo "check failed: reference step, low level"
+  let failures = failures + 1
+end
+let checks = checks + 1
+if abs(step_high_v - 1.15) > 5m
+  echo "check failed: reference step, high level"
+  let failures = failures + 1
+end
+
+echo "failures = $&failures"
+echo "checks = $&checks"
+echo "after_release_error_mv = $&after_release_error_mv"
+echo "after_buffer_error_mv = $&after_buffer_error_mv"
+echo "after_hold_error_mv = $&after_hold_error_mv"
+.endc
+.end

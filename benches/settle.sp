@@ -1,0 +1,103 @@
+* Settling of the integrate-phase step into the SAR's 10 pF, rising and falling
+.include ../ip/opamp.spice
+.include ../ip/bias.spice
+.include ../ip/sc_network.spice
+.include ../ip/test_mux.spice
+
+vdd vdd 0 {vdd}
+
+* phase lines through 100 ohm, 1 ns edges
+* Phase-1 time, with C1 and C3 holding their preset charge, runs to 3 us. The early phase-2 line closes S4 and S7
+* at 3.02 us, and the step starts when phase 2 grounds C1's bottom plate and joins C3 to out.
+vp1e p1e_s 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+vp2e p2e_s 0 pwl(0 0 3.02u 0 3.021u {vdd})
+vp2 p2_s 0 pwl(0 0 3.04u 0 3.041u {vdd})
+vp2b p2b_s 0 pwl(0 {vdd} 3.04u {vdd} 3.041u 0)
+rp1e p1e_s p1e 100
+rp2e p2e_s p2e 100
+rp2 p2_s p2 100
+rp2b p2b_s p2b 100
+vlow low 0 0
+vhigh high 0 {vdd}
+
+* inputs, unused during the step
+vvin vin_s 0 0.9
+rvin vin_s vin 1k
+vrefl vrefl 0 0.65
+vrefh vrefh 0 1.15
+
+* rising step: out 0.65 V, C3 at 0.65 V, C1 at 1.1 V
+xbias_r ibias_r vdd 0 bias
+xamp_r vg_r 0 out_r ibias_r vdd 0 opamp
+xnet_r vin vrefl vrefh vg_r out_r low p1e p2 p2b p2e low high low high low high vdd 0 sc_network
+xmux_r out_r pin_r low vdd 0 test_mux
+cpin_r pin_r 0 100p
+.ic v(out_r)=0.65 v(vg_r)=0 v(xnet_r.c1b)=1.1 v(xnet_r.c1t)=0 v(xnet_r.c3b)=0.65 v(xnet_r.c3t)=0
+
+* falling step: out 1.15 V, C3 at 0.05 V, C1 empty
+xbias_f ibias_f vdd 0 bias
+xamp_f vg_f 0 out_f ibias_f vdd 0 opamp
+xnet_f vin vrefl vrefh vg_f out_f low p1e p2 p2b p2e low high low high low high vdd 0 sc_network
+xmux_f out_f pin_f low vdd 0 test_mux
+cpin_f pin_f 0 100p
+.ic v(out_f)=1.15 v(vg_f)=0 v(xnet_f.c1b)=0 v(xnet_f.c1t)=0 v(xnet_f.c3b)=0.05 v(xnet_f.c3t)=0
+
+* SAR sampling capacitor
+* Each array is precharged to the far end of the output range and reconnects at 1 us, in phase 1, as the
+* SAR may after a conversion. The kick reaches vg through C2 while S4 and S7 are open.
+.model sarswitch sw vt=0.9 vh=0 ron=300 roff=1e12
+vconnect connect 0 pwl(0 0 1u 0 1.001u {vdd})
+vprecharge precharge 0 pwl(0 {vdd} 0.99u {vdd} 0.991u 0)
+vstart_r start_r 0 1.15
+vstart_f start_f 0 0.65
+spre_r sar_r start_r precharge 0 sarswitch
+scon_r out_r sar_r connect 0 sarswitch
+csar_r sar_r 0 10p
+spre_f sar_f start_f precharge 0 sarswitch
+scon_f out_f sar_f connect 0 sarswitch
+csar_f sar_f 0 10p
+.ic v(sar_r)=1.15 v(sar_f)=0.65
+
+.save v(out_r) v(out_f) v(vg_r) v(vg_f)
+.tran 10n 8.05u
+
+.control
+set num_threads=1
+run
+
+* final values at the end of phase 2
+meas tran end_rise_v find v(out_r) at=8.02u
+meas tran end_fall_v find v(out_f) at=8.02u
+let error_rise = abs(v(out_r) - end_rise_v)
+let error_fall = abs(v(out_f) - end_fall_v)
+meas tran last_rise when error_rise=250u cross=last
+meas tran last_fall when error_fall=250u cross=last
+meas tran vg_min_v min v(vg_f) from=0.5u to=3u
+
+let settle_rise_us = (last_rise - 3.02u)*1e6
+let settle_fall_us = (last_fall - 3.02u)*1e6
+let settle_us = settle_rise_us
+if settle_fall_us > settle_rise_us
+  let settle_us = settle_fall_us
+end
+
+* end values against charge balance from the level just before the step
+* The .ic preset leaves the op-amp's inner nodes off their operating point, so out drifts by about 10 mV in
+* the first microsecond. We take the charge balance from the level at 2.99 us rather than from 0.65 V and 1.15 V.
+meas tran before_rise_v find v(out_r) at=2.99u
+meas tran before_fall_v find v(out_f) at=2.99u
+let expected_rise = before_rise_v + (10*1.1 + 10*(0.65 - before_rise_v))/22
+let expected_fall = before_fall_v + 10*(0.05 - before_fall_v)/22
+let end_rise_error_mv = 1000*(end_rise_v - expected_rise)
+let end_fall_error_mv = 1000*(end_fall_v - expected_fall)
+let step_rise_v = end_rise_v - before_rise_v
+let step_fall_v = before_fall_v - end_fall_v
+echo "settle_us = $&settle_us"
+echo "settle_rise_us = $&settle_rise_us"
+echo "settle_fall_us = $&settle_fall_us"
+echo "end_rise_error_mv = $&end_rise_error_mv"
+echo "end_fall_error_mv = $&end_fall_error_mv"
+echo "step_rise_v = $&step_rise_v"
+echo "step_fall_v = $&step_fall_v"
+.endc
+.end

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn, and again in a second round
+that worked cases through the benches and the mode sequences. Each finding below has its failing case, its
+severity, the fix taken into the design and the test or run that covers it. No limit was eased for any of them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Least-current sizing ignores the internal slew limits. A pair at gm/ID 20 with a GBW of 0.85 MHz
+       slews at 0.53 V/us, and settling reaches 2.6 to 2.8 us at ss_hot.
+     - Misses settling
+     - Slew floors in the solve: I_tail at least 1.3 SR Cc1 and I_sink2 at least 1.3 SR Cc2, which puts the
+       pair near gm/ID 7.
+     - Solver test that the floors bind (``tests/test_settling.py``), settle row at every corner
+   * - 2
+     - The slowest slewing corner is ss_cold. The beta multiplier holds gm constant, so its currents fall by a
+       third at -40 C, and a design sized at ss_hot settles in 2.2 to 2.7 us there.
+     - Misses settling at ss_cold
+     - Slewing sized at ss_cold, GBW at the slower of the two slow corners.
+     - settle at ss_cold in CI
+   * - 3
+     - Dumping 2.2 pC into vg first pulls out down by about 0.12 V, so the slewed swing is 0.62 V, not 0.5 V.
+     - Degrades margin
+     - V_step = 0.62 V in the slewing split of the settling budget.
+     - settle starts from the real charge kick
+   * - 4
+     - n = 5.69 placed at beta 0.65 leaves 57.8 degrees at unity gain with 10 pF, and the test-pin network
+       takes another degree or two.
+     - Can miss both phase-margin rows
+     - PM 65 degrees and xi0 0.6 are fixed at unity gain with 10 pF and mapped into the filter's loop.
+     - Solver test of the mapping, loop and loop_test_pin at every corner
+   * - 5
+     - With the pair near gm/ID 7 and the LVT loads near 20, load mismatch reaches the input about 2.9 times
+       larger. Large loads hold it but put the mirror pole near 1.9 MHz.
+     - Degrades offset and phase margin
+     - Offset sigma budget 2 mV, loads sized for it, mirror pole kept above five times the crossover.
+     - offset row (40 runs at ss_hot), loop rows
+   * - 6
+     - Each of C1 and C3 is sampled twice a period, so kT/C is 54 uVrms at 85 C, and Cc1 = 2 pF puts the held
+       op-amp noise above the stretch limit.
+     - Misses the noise stretch row
+     - Cc1 at least 3 pF, noise budget rewritten.
+     - noise bench, not built yet (listed in ``signoff/pending``)
+   * - 7
+     - Mode bits sampled while the controller is still in reset: a tester sending 01 gets 00, and buffer mode
+       never closes the mux.
+     - Misses modes, buffer and the production test
+     - The frame starts at the reset release, with the first bit at the third rising edge after test_en rises.
+     - modes and buffer benches, which load their modes serially
+   * - 8
+     - Leaving hold or buffer mode mid-cycle ran a phase 2 with an empty C1, and a release late in clk low cut
+       a phase 2 short.
+     - Misses modes
+     - Phase 1 keeps sampling vin in hold and buffer, and every mode line is re-timed to the rising clk edge.
+     - modes bench, with test_en released once while clk is high and once while it is low
+   * - 9
+     - While vg dips to -0.4 V, S2 and S5b with 1/0.15 um devices lose 0.07 to 0.15 pC, and the step ends
+       16 to 34 mV short.
+     - Misses settling, measured on the wrong step
+     - S2 and S5b are long regular NMOS (0.42/1 um), and the settle bench prints the end value of each step.
+     - settle, figures ``end_rise_error_mv`` and ``end_fall_error_mv``
+   * - 10
+     - A top plate left floating while its bottom plate falls goes below VSS and turns on the switch beside it.
+     - Misses tone gain, can break the filter
+     - The early phases lead on both edges, and S5a is weaker than S5b.
+     - clock_edges rows (lead and non-overlap at every corner), tone row
+   * - 11
+     - ngspice caps its step at TSTEP, and ``.tran 1n 2.5m`` takes about an hour a run.
+     - CI runs out of time
+     - Every transient deck uses a TSTEP of 10 ns to 20 ns.
+     - CI run time, printed by ``.ci/run``
+   * - 12
+     - Wrong numbers in the plan: the ideal corner and 1 kHz gain, and a misread example in the equations.
+     - Text only
+     - Corrected: 9.96 kHz and 0.9948 for p = 12/22.
+     - ``benches/sample_gain.py`` tests use the corrected values
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A bias stuck in its zero-current state reaches its own final value within 1% and passes the start-up
+       row.
+     - A die that never powers up meets every row
+     - The start-up bench takes its target from a separate run in the conducting state and reports no
+       figure when the ramp run never settles within 1% of it.
+     - startup at every corner
+   * - 2
+     - The SAR reconnecting its 10 pF from 0 V pulls out and then vg negative, and the off switches on vg
+       lose the stored charge.
+     - Corrupts later samples
+     - The SAR may reconnect only during phase 1, from a voltage inside the output range. The settle, corner
+       and tone benches switch their 10 pF that way from the far end of the range.
+     - settle end values, tone row
+   * - 3
+     - Rows that the specification sets on the extracted op-amp are judged on the schematic.
+     - Layout parasitics could hide a phase-margin miss
+     - The op-amp layout and its analog configuration are not built yet. Those rows stay on the pending list
+       until the extracted netlist passes them.
+     - ``signoff/pending``
+   * - 4
+     - Releasing hold while the ungated phase-2 line is still high lets a stray phase-2 pulse through.
+     - Can dump C1 and C2 charge
+     - Hold is applied at the gate of the phase-2 branch, ahead of the delay that makes phase 2 from the early
+       phase, where a high clk already blocks it.
+     - clock_hold_glitch row and first_sample_after_release row at every corner
