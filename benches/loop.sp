@@ -15,11 +15,28 @@ lbreak fb inn 1g
 cinject inn inject 1
 vinject inject 0 dc 0 ac 1
 
-.ac dec 40 1 200meg
+* closed-loop step on a second copy
+* The Bode figures cannot see an inner Miller loop that oscillates, so a unity-gain step must settle before
+* the phase margin is reported.
+xbias_step ibias_step vdd 0 bias
+xamp_step inn_step inp_step out_step ibias_step vdd 0 opamp
+cload_step out_step 0 10p
+vshift_step out_step inn_step dc 0.9
+vstep inp_step 0 pwl(0 0 2u 0 2.01u 10m)
+
 
 .control
 set num_threads=1
-run
+save v(out_step)
+tran 10n 12u
+meas tran step_v find v(out_step) at=12u
+meas tran late_swing pp v(out_step) from=8u to=12u
+let step_ringing_mv = 1000*late_swing
+echo "step_ringing_mv = $&step_ringing_mv"
+set ringing_mv = "$&step_ringing_mv"
+
+save v(out) v(inn)
+ac dec 40 1 200meg
 let loop_gain = -v(out)/v(inn)
 let loop_db = db(loop_gain)
 let loop_phase = 180/pi*cph(loop_gain)
@@ -29,7 +46,11 @@ meas ac unity_phase find loop_phase at=unity_hz
 let pm_deg = 180 + unity_phase
 let unity_mhz = unity_hz/1e6
 echo "dc_gain_db = $&dc_gain_db"
-echo "pm_deg = $&pm_deg"
+if $ringing_mv > 1
+  echo "the unity-gain step still swings $ringing_mv mV after 6 us, so there is no pm_deg"
+else
+  echo "pm_deg = $&pm_deg"
+end
 echo "unity_mhz = $&unity_mhz"
 .endc
 .end
