@@ -26,7 +26,7 @@ cpin test_pin 0 100p
 .ic v(test_pin)=0
 
 .save v(out) v(test_pin)
-.tran 20n 200u
+.tran 50n 200u
 
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ scon out sar connect 0 sarswitch
 csar sar 0 10p
 
 .save v(out)
-.tran 20n 1.3m
+.tran 50n 1.3m
 
 .control
 set num_threads=1

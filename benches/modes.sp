@@ -32,7 +32,7 @@ cpin test_pin 0 100p
 .ic v(test_pin)=0
 
 .save v(out) v(test_pin)
-.tran 20n 860u
+.tran 50n 860u
 
 .control
 set num_threads=1

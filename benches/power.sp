@@ -23,7 +23,7 @@ csar out 0 10p
 cpin test_pin 0 100p
 
 .save v(vdd) i(vdd)
-.tran 20n 205u
+.tran 50n 205u
 
 .control
 set num_threads=1

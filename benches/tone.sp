@@ -36,7 +36,7 @@ scon out sar connect 0 sarswitch
 csar sar 0 10p
 
 .save v(out)
-.tran 20n 2.5m
+.tran 50n 2.5m
 
 .control
 set num_threads=1
