@@ -14,10 +14,11 @@ rvin vin_s vin 1k
 vrefl vrefl 0 0.65
 vrefh vrefh 0 1.15
 
-* mode 01: test_en up at 2 us, first bit 0 at edge 3, second bit 1 at edge 4, buffer from edge 5
-vtest test_en_s 0 pwl(0 0 2u 0 2.001u {vdd})
+* mode 01: test_en up at 12 us, first bit 0 at edge 4, second bit 1 at edge 5, buffer from edge 6
+* test_en stays low through the first rising edge, as at power-up, so the controller starts from reset.
+vtest test_en_s 0 pwl(0 0 12u 0 12.001u {vdd})
 rtest test_en_s test_en 1k
-vmode mode_in_s 0 pwl(0 0 30u 0 30.001u {vdd})
+vmode mode_in_s 0 pwl(0 0 40u 0 40.001u {vdd})
 rmode mode_in_s mode_in 1k
 
 xdut vin vrefl vrefh clk test_en mode_in out test_pin vdd 0 sc_filter

@@ -39,12 +39,14 @@ set num_threads=1
 run
 
 * samples at the end of phase 2, 5 ns before rising edge k
+* Held levels are read from the first gated phase 2 on, because the early switches' injection at the end of
+* the last running phase 2 still moves out by about 1.6 mV.
 meas tran normal_v find v(out) at=94.995u
-meas tran held_first_v find v(out) at=144.995u
+meas tran held_first_v find v(out) at=154.995u
 meas tran held_last_v find v(out) at=244.995u
 meas tran pin_buffer_v find v(test_pin) at=244.995u
 meas tran after_buffer_v find v(out) at=264.995u
-meas tran hold_first_v find v(out) at=344.995u
+meas tran hold_first_v find v(out) at=354.995u
 meas tran hold_last_v find v(out) at=434.995u
 meas tran pin_hold_v find v(test_pin) at=434.995u
 meas tran after_hold_v find v(out) at=454.995u

@@ -6,7 +6,8 @@
 aclk_in [clk test_en mode_in] [clk_d test_en_d mode_in_d] logic_in
 actl [clk_d test_en_d mode_in_d] [hold_d ref_en_d ref_sel_d mux_en_d] mode_control_rtl
 actl_out [hold_d ref_en_d ref_sel_d mux_en_d] [hold_a ref_en_a ref_sel_a mux_en_a] logic_out
-.model logic_in adc_bridge in_low=0.5 in_high=1.0
+* A single threshold, because an edge through the unknown state reaches Icarus as two rising edges.
+.model logic_in adc_bridge in_low=0.8 in_high=0.8
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * controller output buffers, kit cells at transistor level
