@@ -26,21 +26,31 @@ rvin vin_s vin 1k
 vrefl vrefl 0 0.65
 vrefh vrefh 0 1.15
 
-* rising step: out 0.65 V, C3 at 0.65 V, C1 at 1.1 V
+* rising step: out preset to 0.65 V, C3 at 0.65 V, C1 at 1.1 V
 xbias_r ibias_r vdd 0 bias
 xamp_r vg_r 0 out_r ibias_r vdd 0 opamp
 xnet_r vin vrefl vrefh vg_r out_r low p1e p2 p2b p2e low high low high low high vdd 0 sc_network
 xmux_r out_r pin_r low vdd 0 test_mux
 cpin_r pin_r 0 100p
-.ic v(out_r)=0.65 v(vg_r)=0 v(xnet_r.c1b)=1.1 v(xnet_r.c1t)=0 v(xnet_r.c3b)=0.65 v(xnet_r.c3t)=0
+.ic v(xnet_r.c1b)=1.1 v(xnet_r.c1t)=0 v(xnet_r.c3b)=0.65 v(xnet_r.c3t)=0
 
-* falling step: out 1.15 V, C3 at 0.05 V, C1 empty
+* falling step: out preset to 1.15 V, C3 at 0.05 V, C1 empty
 xbias_f ibias_f vdd 0 bias
 xamp_f vg_f 0 out_f ibias_f vdd 0 opamp
 xnet_f vin vrefl vrefh vg_f out_f low p1e p2 p2b p2e low high low high low high vdd 0 sc_network
 xmux_f out_f pin_f low vdd 0 test_mux
 cpin_f pin_f 0 100p
-.ic v(out_f)=1.15 v(vg_f)=0 v(xnet_f.c1b)=0 v(xnet_f.c1t)=0 v(xnet_f.c3b)=0.05 v(xnet_f.c3t)=0
+.ic v(xnet_f.c1b)=0 v(xnet_f.c1t)=0 v(xnet_f.c3b)=0.05 v(xnet_f.c3t)=0
+
+* preset fixture
+* A bench switch holds each op-amp in unity gain through a level shift until 0.5 us, so that out and vg start
+* from a consistent operating point whatever the offset. It opens before the SAR kick and the step.
+.model presetswitch sw vt=0.9 vh=0 ron=100 roff=1e15
+vpreset preset 0 pwl(0 1.8 0.5u 1.8 0.501u 0)
+vlevel_r out_r level_r dc 0.65
+spreset_r level_r vg_r preset 0 presetswitch
+vlevel_f out_f level_f dc 1.15
+spreset_f level_f vg_f preset 0 presetswitch
 
 * SAR sampling capacitor
 * Each array is precharged to the far end of the output range and reconnects at 1 us, in phase 1, as the
@@ -82,14 +92,24 @@ if settle_fall_us > settle_rise_us
 end
 
 * end values against charge balance from the level just before the step
-* The .ic preset leaves the op-amp's inner nodes off their operating point, so out drifts by about 10 mV in
-* the first microsecond. We take the charge balance from the level at 2.99 us rather than from 0.65 V and 1.15 V.
+* The preset level carries the op-amp's offset, so the charge balance starts from the level at 2.99 us.
 meas tran before_rise_v find v(out_r) at=2.99u
 meas tran before_fall_v find v(out_f) at=2.99u
 let expected_rise = before_rise_v + (10*1.1 + 10*(0.65 - before_rise_v))/22
 let expected_fall = before_fall_v + 10*(0.05 - before_fall_v)/22
 let end_rise_error_mv = 1000*(end_rise_v - expected_rise)
 let end_fall_error_mv = 1000*(end_fall_v - expected_fall)
+
+* charge kept through the SAR's reconnection in phase 1
+meas tran preset_rise_v find v(out_r) at=0.95u
+meas tran preset_fall_v find v(out_f) at=0.95u
+let kick_rise_mv = 1000*(before_rise_v - preset_rise_v)
+let kick_fall_mv = 1000*(before_fall_v - preset_fall_v)
+let sar_kick_mv = abs(kick_rise_mv)
+if abs(kick_fall_mv) > sar_kick_mv
+  let sar_kick_mv = abs(kick_fall_mv)
+end
+
 let step_rise_v = end_rise_v - before_rise_v
 let step_fall_v = before_fall_v - end_fall_v
 echo "settle_us = $&settle_us"
@@ -98,6 +118,7 @@ echo "settle_fall_us = $&settle_fall_us"
 echo "end_rise_error_mv = $&end_rise_error_mv"
 echo "end_fall_error_mv = $&end_fall_error_mv"
 echo "step_rise_v = $&step_rise_v"
+echo "sar_kick_mv = $&sar_kick_mv"
 echo "step_fall_v = $&step_fall_v"
 .endc
 .end

@@ -110,9 +110,10 @@ Second review
      - The SAR reconnecting its 10 pF from 0 V pulls out and then vg negative, and the off switches on vg
        lose the stored charge.
      - Corrupts later samples
-     - The SAR may reconnect only during phase 1, from a voltage inside the output range. The settle, corner
-       and tone benches switch their 10 pF that way from the far end of the range.
-     - settle end values, tone row
+     - The SAR may reconnect only during phase 1, at least 1 us before clk falls, from a voltage inside the
+       output range. The settle, corner and tone benches switch their 10 pF that way from the far end of the
+       range. From 0 V the held 1.15 V fell to 0.91 V at ss_hot, and from 0.65 V it moves by 0.4 mV.
+     - sar_reconnect row (``settle.sar_kick_mv``, at most 1 mV at every corner), tone row
    * - 3
      - Rows that the specification sets on the extracted op-amp are judged on the schematic.
      - Layout parasitics could hide a phase-margin miss

@@ -26,11 +26,31 @@ the inner Miller loop. The loop benches now run a 10 mV unity-gain step on a sec
 peak-to-peak swing 6 us later as `step_ringing_mv`, and print no phase margin while it exceeds 1 mV. The
 case is kept as the planted fault `tests/faults/cc2_to_ground.patch`.
 
+## Controller saw two rising edges a clock
+
+The first whole-filter runs never left normal mode. The input bridge had separate low and high thresholds, so
+each clk edge passed through the unknown state, and Icarus counted 0 to x and x to 1 as two rising edges. The
+reset release and both mode bits then went by on a single edge. The bridge now has one threshold at 0.8 V.
+
+## Controller never reset at the start of a run
+
+With test_en already high at the first rising clk edge, the controller's flops stayed unknown, because the
+co-simulation starts test_en at 0 without a falling edge. In silicon the asynchronous clear acts on the level.
+The buffer bench now keeps test_en low through the first rising edge, as a tester does after power-up.
+
+## SAR reconnection from 0 V
+
+With the SAR's 10 pF reconnected from 0 V in phase 1 while out held 1.15 V, vg fell to -0.77 V, S4 and S7
+conducted, and the held output dropped to 0.91 V at ss_hot and ff_cold. The SAR's reconnection is now
+specified in phase 1 from a voltage inside the output range, and the settle bench checks the worst such case.
+
 ## Settle bench preset drift
 
-Presetting out and vg with `.ic` left the op-amp's inner nodes away from their operating point, and out drifted
-by about 10 mV in the first microsecond with an ideal bias in place of the beta multiplier. The end values are
-therefore checked against charge balance from the level just before the step, not against 0.65 V and 1.15 V.
+Presetting out and vg with `.ic` left the op-amp's inner nodes away from their operating point. Out drifted by
+about 10 mV in the first microsecond at typical, and in the mismatch runs, where the offset rails the op-amp
+against the preset, the falling step shrank to 0.35 V. The bench now holds each op-amp in unity gain through a
+level shift until 0.5 us, and checks the end values against charge balance from the level just before the step.
+The forty mismatch steps then lie between 0.496 V and 0.502 V.
 
 ## Bias start-up pull-up too weak
 
