@@ -79,7 +79,7 @@ First review
    * - 11
      - ngspice caps its step at TSTEP, and ``.tran 1n 2.5m`` takes about an hour a run.
      - CI runs out of time
-     - Every transient deck uses a TSTEP of 10 ns to 20 ns.
+     - Every transient deck uses a TSTEP of 10 ns to 50 ns, and the sources' breakpoints refine the edges.
      - CI run time, printed by ``.ci/run``
    * - 12
      - Wrong numbers in the plan: the ideal corner and 1 kHz gain, and a misread example in the equations.
