@@ -50,6 +50,11 @@ def write_response(path, frequency, stop, amplitude=0.25, pole=POLE, scale=1.0, 
     times = np.append(times[keep], stop)
     values = np.append(values[keep], np.interp(stop, times[:-1], values[keep]))
 
+    return write_waveform(path, times, values)
+
+
+def write_waveform(path, times, values):
+    """A wrdata file as ngspice writes it with wr_singlescale and wr_vecnames."""
     lines = [" time                     v(out)                  "]
     lines += [f" {t:.15e}  {v:.15e} " for t, v in zip(times, values)]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -278,8 +283,7 @@ def test_short_run_fails(capsys, tmp_path):
 def test_too_few_samples_fails(capsys, tmp_path):
     time = np.linspace(0.0, 2.5e-3, 60)
     value = 0.9 + 0.25 * np.sin(2.0 * math.pi * 1e3 * time)
-    path = tmp_path / "coarse.data"
-    path.write_text(" time v(out)\n" + "".join(f" {t:.15e}  {v:.15e}\n" for t, v in zip(time, value)))
+    path = write_waveform(tmp_path / "coarse.data", time, value)
     code, figures, error = run(capsys, "tone", "--data", path)
 
     assert code != 0
@@ -289,8 +293,7 @@ def test_too_few_samples_fails(capsys, tmp_path):
 
 def test_flat_output_fails(capsys, tmp_path):
     time = np.linspace(0.0, 2.5e-3, 5001)
-    path = tmp_path / "flat.data"
-    path.write_text(" time v(out)\n" + "".join(f" {t:.15e}  0.9\n" for t in time))
+    path = write_waveform(tmp_path / "flat.data", time, np.full_like(time, 0.9))
     code, _, error = run(capsys, "tone", "--data", path)
 
     assert code != 0
