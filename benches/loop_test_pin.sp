@@ -42,22 +42,41 @@ let step_ringing_mv = 1000*late_swing
 echo "step_ringing_mv = $&step_ringing_mv"
 set ringing_mv = "$&step_ringing_mv"
 
+* gain and phase margin over the output range
+* Each level's figures live in its own ac plot, so the least values are carried in variables.
 save v(out) v(inn)
-ac dec 40 1 200meg
-let loop_gain = -v(out)/v(inn)
-let loop_db = db(loop_gain)
-let loop_phase = 180/pi*cph(loop_gain)
-meas ac dc_gain_db find loop_db at=1
-meas ac unity_hz when loop_db=0 fall=1
-meas ac unity_phase find loop_phase at=unity_hz
-let pm_deg = 180 + unity_phase
-let unity_mhz = unity_hz/1e6
-echo "dc_gain_db = $&dc_gain_db"
+set least_gain = 1000
+set least_margin = 1000
+foreach level 0.65 0.9 1.15
+  alter vshift dc = $level
+  ac dec 40 1 200meg
+  let loop_gain = -v(out)/v(inn)
+  let loop_db = db(loop_gain)
+  let loop_phase = 180/pi*cph(loop_gain)
+  meas ac gain_db find loop_db at=1
+  meas ac unity_hz when loop_db=0 fall=1
+  meas ac unity_phase find loop_phase at=unity_hz
+  let margin_deg = 180 + unity_phase
+  echo "out $level V: dc gain $&gain_db dB, unity $&unity_hz Hz, margin $&margin_deg deg"
+  let least = $least_gain
+  if gain_db < least
+    set least_gain = "$&gain_db"
+  end
+  let least = $least_margin
+  if margin_deg < least
+    set least_margin = "$&margin_deg"
+  end
+  if $level = 0.9
+    let mhz = unity_hz/1e6
+    set unity_mhz = "$&mhz"
+  end
+end
+echo "dc_gain_db = $least_gain"
 if $ringing_mv > 1
   echo "the unity-gain step still swings $ringing_mv mV after 6 us, so there is no pm_deg"
 else
-  echo "pm_deg = $&pm_deg"
+  echo "pm_deg = $least_margin"
 end
-echo "unity_mhz = $&unity_mhz"
+echo "unity_mhz = $unity_mhz"
 .endc
 .end

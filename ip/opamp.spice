@@ -3,20 +3,23 @@
 .subckt opamp inn inp out ibias vdd vss
 
 * bias input and mirrors
-xmpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA reference diode, lvt keeps ibias 0.6 V up at 1.62 V
-xmpn nbias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2.5 uA feed for the nmos bias diode
+xmpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 5 uA reference, wide so that the tail and xm10 keep 50 mV over vdsat at 1.62 V
+xmpn nbias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2.5 uA feed for the nmos bias diode
 xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ nmos reference for the stage-2 sink
 
 * stage 1 tail
-xmtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.4 l=2 as=3.02 ad=3.02 ps=21.38 pd=21.38 $ 13 uA, 9 uA at ss_cold for the mirror-pole floor
+xmtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.8 l=2 as=6.03 ad=6.03 ps=42.18 pd=42.18 $ 13 uA, 9 uA at ss_cold for the mirror-pole floor
 
 * stage 1 pair, common-centroid quad ABBA
+* Regular-threshold devices: their source sits 1.3 V to 1.45 V above the 0 V gates, which keeps the pair
+* saturated over the LVT mirror load at fs and ff, 85 C, where an LVT pair fell into triode and the gain
+* dropped under 80 dB.
 * The pair is twice the solver's area to bring offset sigma under 2 mV, so its gm1 is higher and Cc1 grows
 * from 3 pF to 4.5 pF to hold the GBW.
-xm1a n1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=10 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ A, 160 um2 a side for offset
-xm2a nm inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=10 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ B
-xm2b nm inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=10 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ B
-xm1b n1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=10 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ A
+xm1a n1 inp tail vdd sky130_fd_pr__pfet_01v8 w=8 l=10 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ A, 160 um2 a side for offset
+xm2a nm inn tail vdd sky130_fd_pr__pfet_01v8 w=8 l=10 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ B
+xm2b nm inn tail vdd sky130_fd_pr__pfet_01v8 w=8 l=10 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ B
+xm1b n1 inp tail vdd sky130_fd_pr__pfet_01v8 w=8 l=10 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ A
 
 * stage 1 mirror load
 xm3 nm nm vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ lvt keeps n1 low, 160 um2 for offset
@@ -30,16 +33,10 @@ xm8 n2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.32 l=2 as=0.67 ad=0.67 ps=5.22 
 
 * stage 3
 xm9 out n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ driver, gm3 well above the 245 uS needed
-xm10 out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58 $ 45 uA, 31.5 uA at ss_cold, 1.24 times the slew need with Cc1 4.5 pF
+xm10 out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=2 as=20.88 ad=20.88 ps=144.58 pd=144.58 $ 45 uA, 31.5 uA at ss_cold, 1.24 times the slew need with Cc1 4.5 pF
 
 * Miller capacitors, bottom plates on out
 xcc1 n1 out sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4 $ Cc1 4.5 pF, the large pair's gm1 over the solver's GBW
 xcc2 n2 out sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ Cc2 1 pF from the solver
-cbp1 out vss 25f $ bottom plates of Cc1 and Cc2
-cw1 n1 vss 5f $ wire load
-cw2 n2 vss 5f $ wire load
-cwm nm vss 3f $ wire load
-cwt tail vss 3f $ wire load
-cwo out vss 10f $ wire load
 
 .ends
