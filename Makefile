@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL_VVP := build/rtl/mode_control.vvp
 
-.PHONY: all filter test pytest signoff sizing rtl clean
+.PHONY: all filter test pytest signoff sizing rtl layout layout-picture clean droop crossings
 
 all: filter
 
@@ -22,20 +22,39 @@ $(RTL_VVP): rtl/mode_control.sv
 rtl: $(RTL_VVP)
 
 # whole filter at typical: corner frequency and 1 kHz gain
-filter: $(VENV)/done $(RTL_VVP)
+filter: $(VENV)/done $(RTL_VVP) layout
 	signoff sim signoff/sc_filter.toml corner --corner tt --samples 0
 	signoff sim signoff/sc_filter.toml tone --corner tt --samples 0
 
 sizing: $(VENV)/done
 	$(PYTHON) design/size_opamp.py
 
+# op-amp core layout, and its picture for the documents
+layout:
+	$(PYTHON_EXE) layout/opamp.py build/layout/opamp.gds ip/opamp.spice
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/plot_opamp.py build/layout/opamp.gds doc/opamp_layout.png
+
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/done $(RTL_VVP)
-	signoff run signoff/sc_filter.toml
+# both configurations run, and either one failing fails the target
+signoff: $(VENV)/done $(RTL_VVP) layout
+	status=0; \
+	signoff run signoff/opamp.toml || status=1; \
+	signoff run signoff/sc_filter.toml || status=1; \
+	exit $$status
 
 test: pytest signoff
+
+# held-output droop at the 85 C corners, both ends of the output range
+droop: $(RTL_VVP)
+	signoff sim benches/crossings.toml droop --corner ss_hot,fs_hot,ff_hot --samples 0 --at level=0.65,1.15 -j 2
+
+# each block's shortest bench once at every crossing, recorded in doc/crossings.md
+crossings: $(VENV)/done $(RTL_VVP)
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

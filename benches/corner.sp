@@ -25,11 +25,11 @@ xdut vin vrefl vrefh clk test_en mode_in out test_pin vdd 0 sc_filter
 cpin test_pin 0 100p
 
 * SAR sampling capacitor
-* The SAR holds its sample from the rising clk edge, converts, and reconnects 2.5 us later from 0.65 V, the
-* far end of the output range, as its array may be left after a conversion.
+* The SAR holds its sample from the rising clk edge, converts, and reconnects from 0.65 V, the far end of the
+* output range, 2 us before clk falls, the latest the interface allows.
 .model sarswitch sw vt=0.9 vh=0 ron=300 roff=1e12
-vconnect connect 0 pulse(0 1.8 7.5u 1n 1n 7.498u 10u)
-vprecharge precharge 0 pulse(0 1.8 5.05u 1n 1n 2.4u 10u)
+vconnect connect 0 pulse(0 1.8 8u 1n 1n 6.998u 10u)
+vprecharge precharge 0 pulse(0 1.8 5.05u 1n 1n 2.9u 10u)
 vstart start 0 0.65
 spre sar start precharge 0 sarswitch
 scon out sar connect 0 sarswitch

@@ -1,4 +1,4 @@
-"""Tone gain and corner frequency of the filter from the output samples the SAR reads."""
+"""Tone gain, distortion and DC error, and the corner frequency, from the output samples the SAR reads."""
 
 import argparse
 import math
@@ -99,12 +99,29 @@ def sample(time, value, readouts):
 
 
 def fit_tone(times, samples, frequency):
-    """Least-squares DC + a cos + b sin at the known frequency; returns amplitude and rms residual."""
+    """Least-squares DC + a cos + b sin at the known frequency; returns amplitude, rms residual and DC."""
     phase = 2.0 * math.pi * frequency * times
     basis = np.column_stack([np.ones_like(times), np.cos(phase), np.sin(phase)])
     coefficients, _, _, _ = np.linalg.lstsq(basis, samples, rcond=None)
     residual = samples - basis @ coefficients
-    return math.hypot(coefficients[1], coefficients[2]), math.sqrt(np.mean(residual**2))
+    return math.hypot(coefficients[1], coefficients[2]), math.sqrt(np.mean(residual**2)), coefficients[0]
+
+
+def thd_dbc(samples, periods):
+    """Harmonics below Nyquist against the fundamental, from a coherent record of whole tone periods."""
+    count = len(samples)
+    if periods < 1 or count % periods or count // periods < 3:
+        raise MeasurementError(f"{count} samples do not hold {periods} whole tone periods of 3 samples or more")
+
+    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples)))
+    fundamental = spectrum[periods]
+    if fundamental == 0.0:
+        raise MeasurementError("no fundamental in the samples")
+
+    # Harmonics above Nyquist fold onto the bins of lower harmonics, so every harmonic bin below Nyquist is taken.
+    bins = np.arange(2 * periods, (count + 1) // 2, periods)
+    power = np.sum(spectrum[bins] ** 2)
+    return 10.0 * math.log10(max(power, 1e-30) / fundamental**2)
 
 
 def ideal_gain(frequency, period, pole=POLE):
@@ -142,6 +159,7 @@ def parse_arguments(argv):
                         help="wrdata file, relative to $SIGNOFF_DIR when that is set (default: out.txt)")
     parser.add_argument("--frequency", type=float, help="tone frequency in Hz (tone 1e3, corner 10e3)")
     parser.add_argument("--amplitude", type=float, default=0.25, help="input tone amplitude in V")
+    parser.add_argument("--offset", type=float, default=0.9, help="input tone DC level in V")
     parser.add_argument("--period", type=float, default=10e-6, help="clock period in s")
     parser.add_argument("--first-edge", type=float, default=5e-6, help="time of the first rising clk edge in s")
     parser.add_argument("--lead", type=float, default=5e-9, help="read-out time ahead of each rising edge in s")
@@ -173,7 +191,7 @@ def measure(arguments):
                              arguments.start, arguments.stop, arguments.periods)
     samples = sample(time, value, readouts)
 
-    amplitude, residual = fit_tone(readouts, samples, arguments.frequency)
+    amplitude, residual, level = fit_tone(readouts, samples, arguments.frequency)
     if not residual <= RESIDUAL_LIMIT * amplitude or amplitude < 1e-3 * arguments.amplitude:
         raise MeasurementError(
             f"fit residual {residual * 1e3:.3g} mV rms against a fitted amplitude of {amplitude * 1e3:.3g} mV, "
@@ -183,6 +201,9 @@ def measure(arguments):
     figures = {"gain": gain}
     if arguments.mode == "tone":
         figures["gain_error_pct"] = 100.0 * (gain / ideal_gain(arguments.frequency, arguments.period) - 1.0)
+        periods = round(len(readouts) * arguments.period * arguments.frequency)
+        figures["thd_dbc"] = thd_dbc(samples, periods)
+        figures["dc_error_mv"] = 1e3 * (level - arguments.offset)
     else:
         pole = pole_from_gain(gain, arguments.frequency, arguments.period)
         figures["p"] = pole

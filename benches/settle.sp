@@ -42,6 +42,23 @@ xmux_f out_f pin_f low vdd 0 test_mux
 cpin_f pin_f 0 100p
 .ic v(xnet_f.c1b)=0 v(xnet_f.c1t)=0 v(xnet_f.c3b)=0.05 v(xnet_f.c3t)=0
 
+* kick copies of both, held in phase 1
+* They take the same SAR reconnection with no step after it, so the level they settle to is the charge each step
+* copy carries into its step, read long after the kick.
+xbias_kr ibias_kr vdd 0 bias
+xamp_kr vg_kr 0 out_kr ibias_kr vdd 0 opamp
+xnet_kr vin vrefl vrefh vg_kr out_kr low high low high low low high low high low high vdd 0 sc_network
+xmux_kr out_kr pin_kr low vdd 0 test_mux
+cpin_kr pin_kr 0 100p
+.ic v(xnet_kr.c1b)=1.1 v(xnet_kr.c1t)=0 v(xnet_kr.c3b)=0.65 v(xnet_kr.c3t)=0
+
+xbias_kf ibias_kf vdd 0 bias
+xamp_kf vg_kf 0 out_kf ibias_kf vdd 0 opamp
+xnet_kf vin vrefl vrefh vg_kf out_kf low high low high low low high low high low high vdd 0 sc_network
+xmux_kf out_kf pin_kf low vdd 0 test_mux
+cpin_kf pin_kf 0 100p
+.ic v(xnet_kf.c1b)=0 v(xnet_kf.c1t)=0 v(xnet_kf.c3b)=0.05 v(xnet_kf.c3t)=0
+
 * preset fixture
 * A bench switch holds each op-amp in unity gain through a level shift until 0.5 us, so that out and vg start
 * from a consistent operating point whatever the offset. It opens before the SAR kick and the step.
@@ -51,10 +68,15 @@ vlevel_r out_r level_r dc 0.65
 spreset_r level_r vg_r preset 0 presetswitch
 vlevel_f out_f level_f dc 1.15
 spreset_f level_f vg_f preset 0 presetswitch
+vlevel_kr out_kr level_kr dc 0.65
+spreset_kr level_kr vg_kr preset 0 presetswitch
+vlevel_kf out_kf level_kf dc 1.15
+spreset_kf level_kf vg_kf preset 0 presetswitch
 
 * SAR sampling capacitor
-* Each array is precharged to the far end of the output range and reconnects at 1 us, in phase 1, as the
-* SAR may after a conversion. The kick reaches vg through C2 while S4 and S7 are open.
+* Each array is precharged to the far end of the output range and reconnects at 1 us, 2 us before phase 1
+* ends, the latest the interface allows after a conversion. The kick reaches vg through C2 while S4 and S7
+* are open, and through S8 it also charges Cv.
 .model sarswitch sw vt=0.9 vh=0 ron=300 roff=1e12
 vconnect connect 0 pwl(0 0 1u 0 1.001u {vdd})
 vprecharge precharge 0 pwl(0 {vdd} 0.99u {vdd} 0.991u 0)
@@ -66,9 +88,15 @@ csar_r sar_r 0 10p
 spre_f sar_f start_f precharge 0 sarswitch
 scon_f out_f sar_f connect 0 sarswitch
 csar_f sar_f 0 10p
-.ic v(sar_r)=1.15 v(sar_f)=0.65
+spre_kr sar_kr start_r precharge 0 sarswitch
+scon_kr out_kr sar_kr connect 0 sarswitch
+csar_kr sar_kr 0 10p
+spre_kf sar_kf start_f precharge 0 sarswitch
+scon_kf out_kf sar_kf connect 0 sarswitch
+csar_kf sar_kf 0 10p
+.ic v(sar_r)=1.15 v(sar_f)=0.65 v(sar_kr)=1.15 v(sar_kf)=0.65
 
-.save v(out_r) v(out_f) v(vg_r) v(vg_f)
+.save v(out_r) v(out_f) v(vg_r) v(vg_f) v(out_kr) v(out_kf)
 .tran 10n 8.05u
 
 .control
@@ -91,24 +119,32 @@ if settle_fall_us > settle_rise_us
   let settle_us = settle_fall_us
 end
 
-* end values against charge balance from the level just before the step
-* The preset level carries the op-amp's offset, so the charge balance starts from the level at 2.99 us.
-meas tran before_rise_v find v(out_r) at=2.99u
-meas tran before_fall_v find v(out_f) at=2.99u
+* end values against charge balance from the settled level before the step
+* The step follows the SAR's reconnection by only 2 us, so the kick copies give the level each step copy would
+* have settled to, and the preset level carries the op-amp's offset.
+meas tran before_rise_v find v(out_kr) at=8.02u
+meas tran before_fall_v find v(out_kf) at=8.02u
 let expected_rise = before_rise_v + (10*1.1 + 10*(0.65 - before_rise_v))/22
 let expected_fall = before_fall_v + 10*(0.05 - before_fall_v)/22
 let end_rise_error_mv = 1000*(end_rise_v - expected_rise)
 let end_fall_error_mv = 1000*(end_fall_v - expected_fall)
+let end_step_error_mv = end_rise_error_mv - end_fall_error_mv
 
 * charge kept through the SAR's reconnection in phase 1
-meas tran preset_rise_v find v(out_r) at=0.95u
-meas tran preset_fall_v find v(out_f) at=0.95u
+meas tran preset_rise_v find v(out_kr) at=0.95u
+meas tran preset_fall_v find v(out_kf) at=0.95u
 let kick_rise_mv = 1000*(before_rise_v - preset_rise_v)
 let kick_fall_mv = 1000*(before_fall_v - preset_fall_v)
 let sar_kick_mv = abs(kick_rise_mv)
 if abs(kick_fall_mv) > sar_kick_mv
   let sar_kick_mv = abs(kick_fall_mv)
 end
+
+* how far the kick is from settled when phase 1 ends
+meas tran end_phase1_rise_v find v(out_kr) at=2.99u
+meas tran end_phase1_fall_v find v(out_kf) at=2.99u
+let kick_tail_rise_mv = 1000*(end_phase1_rise_v - before_rise_v)
+let kick_tail_fall_mv = 1000*(end_phase1_fall_v - before_fall_v)
 
 let step_rise_v = end_rise_v - before_rise_v
 let step_fall_v = before_fall_v - end_fall_v
@@ -118,7 +154,10 @@ echo "settle_fall_us = $&settle_fall_us"
 echo "end_rise_error_mv = $&end_rise_error_mv"
 echo "end_fall_error_mv = $&end_fall_error_mv"
 echo "step_rise_v = $&step_rise_v"
+echo "end_step_error_mv = $&end_step_error_mv"
 echo "sar_kick_mv = $&sar_kick_mv"
+echo "kick_tail_rise_mv = $&kick_tail_rise_mv"
+echo "kick_tail_fall_mv = $&kick_tail_fall_mv"
 echo "step_fall_v = $&step_fall_v"
 .endc
 .end

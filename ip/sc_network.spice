@@ -11,7 +11,7 @@ xs1h_p vrefh sel_h_b c1b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0
 
 * S2 and S3, C1 plates to ground
 xs2 c1t p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ long, leaks under 1 mV while vg dips
-xs3 c1b p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ full drive, bottom plate only
+xs3 c1b p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ slow, so the op-amp follows C1's charge and vg dips to -0.23 V, not -0.38 V
 
 * S4 C1 top plate to vg
 xs4 c1t p2e vg vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 0.3 long cuts leakage when vg kicks in phase 1
@@ -26,6 +26,23 @@ xs6_p c3b p2b out vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=
 
 * S7 C3 top plate to vg
 xs7 c3t p2e vg vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches S4
+
+* S8 and Cv, phase-1 capacitor on vg
+* A SAR reconnecting from the far end of the range kicks vg through C2 while S4 and S7 are open. Cv halves that
+* dip, which keeps the off S4 and S7 out of conduction, and it is off in phase 2, which keeps the feedback factor.
+xs8 vg p1e cvt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 3 kOhm, follows a kick of a few ns; wider leaks more in phase 2
+xcv_0 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 0.2 pF, 2.4 pF in all
+xcv_1 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
+xcv_2 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
+xcv_3 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
+xcv_4 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
+xcv_5 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
+xcv_6 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
+xcv_7 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
+xcv_8 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
+xcv_9 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
+xcv_10 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
+xcv_11 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
 
 * C1, ten 0.2 pF units, top plates on the switched top-plate node
 xc1_0 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 0.2 pF
@@ -84,6 +101,7 @@ cbp3 c3b vss 50f
 cw_vg vg vss 20f
 cw_c1t c1t vss 10f
 cw_c3t c3t vss 10f
+cw_cvt cvt vss 10f
 cw_c1b c1b vss 10f
 cw_c3b c3b vss 10f
 cw_out out vss 15f

@@ -329,3 +329,86 @@ def test_command_line_without_data_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "no such file" in result.stderr
+
+
+# Distortion and DC error of the tone
+
+def write_tone(path, harmonics=(), offset=0.9, amplitude=0.25, frequency=1e3, stop=2.5e-3):
+    """A continuous tone with added harmonics, given as (order, level in dBc, phase in rad)."""
+    time = np.linspace(0.0, stop, 50001)
+    value = offset + amplitude * np.sin(2.0 * math.pi * frequency * time)
+    for order, level, phase in harmonics:
+        value += amplitude * 10.0 ** (level / 20.0) * np.sin(2.0 * math.pi * order * frequency * time + phase)
+    return write_waveform(path, time, value)
+
+
+@pytest.mark.parametrize("level", [-50.0, -60.0, -80.0])
+def test_thd_of_one_harmonic(capsys, tmp_path, level):
+    path = write_tone(tmp_path / "hd2.data", [(2, level, 0.3)])
+    code, figures, _ = run(capsys, "tone", "--data", path)
+
+    assert code == 0
+    assert figures["thd_dbc"] == pytest.approx(level, abs=0.05)
+
+
+def test_thd_sums_the_harmonics(capsys, tmp_path):
+    path = write_tone(tmp_path / "hd23.data", [(2, -66.0, 0.0), (3, -70.0, 1.0), (7, -75.0, 2.0)])
+    code, figures, _ = run(capsys, "tone", "--data", path)
+
+    expected = 10.0 * math.log10(10.0 ** -6.6 + 10.0 ** -7.0 + 10.0 ** -7.5)
+    assert code == 0
+    assert figures["thd_dbc"] == pytest.approx(expected, abs=0.05)
+    assert figures["thd_dbc"] == pytest.approx(-64.1, abs=0.1)
+
+
+def test_thd_of_a_clean_filter_output(capsys, tone):
+    code, figures, _ = run(capsys, "tone", "--data", tone)
+
+    assert code == 0
+    assert figures["thd_dbc"] < -120.0
+
+
+def test_thd_ignores_tones_between_harmonics(capsys, tmp_path):
+    path = write_tone(tmp_path / "between.data", [(2.5, -40.0, 0.0)])
+    code, figures, _ = run(capsys, "tone", "--data", path)
+
+    assert code == 0
+    assert figures["thd_dbc"] < -100.0
+
+
+def test_thd_needs_whole_periods():
+    samples = 0.9 + 0.25 * np.sin(2.0 * math.pi * np.arange(151) / 100.0)
+    with pytest.raises(sample_gain.MeasurementError, match="whole tone periods"):
+        sample_gain.thd_dbc(samples, 2)
+
+
+@pytest.mark.parametrize("shift", [3e-3, -3e-3])
+def test_dc_error_keeps_its_sign(capsys, tmp_path, shift):
+    path = write_tone(tmp_path / "offset.data", offset=0.9 + shift)
+    code, figures, _ = run(capsys, "tone", "--data", path)
+
+    assert code == 0
+    assert figures["dc_error_mv"] == pytest.approx(1e3 * shift, abs=1e-3)
+
+
+def test_dc_error_is_against_the_input_level(capsys, tmp_path):
+    path = write_tone(tmp_path / "level.data", offset=0.8)
+    code, figures, _ = run(capsys, "tone", "--data", path, "--offset", 0.8)
+
+    assert code == 0
+    assert figures["dc_error_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_dc_error_of_the_ideal_filter(capsys, tone):
+    code, figures, _ = run(capsys, "tone", "--data", tone)
+
+    assert code == 0
+    assert figures["dc_error_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_corner_prints_no_distortion(capsys, corner):
+    code, figures, _ = run(capsys, "corner", "--data", corner)
+
+    assert code == 0
+    assert "thd_dbc" not in figures
+    assert "dc_error_mv" not in figures

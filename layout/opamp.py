@@ -1,0 +1,376 @@
+# Op-amp core layout on sky130A, drawn with plain klayout.db shapes
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# Device sizes in um. They must agree with ip/opamp.spice, which the script checks before it draws.
+DEVICES = {
+    # name      type    W     L    drain    gate     source
+    "xmpb":   ("plvt", 8,    2,   "ibias", "ibias", "vdd"),
+    "xmpn":   ("plvt", 4,    2,   "nbias", "ibias", "vdd"),
+    "xmnb":   ("n",    2,    2,   "nbias", "nbias", "vss"),
+    "xmtail": ("plvt", 20.8, 2,   "tail",  "ibias", "vdd"),
+    "xm1a":   ("p",    8,    10,  "n1",    "inp",   "tail"),
+    "xm2a":   ("p",    8,    10,  "nm",    "inn",   "tail"),
+    "xm2b":   ("p",    8,    10,  "nm",    "inn",   "tail"),
+    "xm1b":   ("p",    8,    10,  "n1",    "inp",   "tail"),
+    "xm3":    ("nlvt", 20,   8,   "nm",    "nm",    "vss"),
+    "xm4":    ("nlvt", 20,   8,   "n1",    "nm",    "vss"),
+    "xm5":    ("nlvt", 9,    8,   "n2d",   "n1",    "vss"),
+    "xm6":    ("plvt", 4,    1,   "n2d",   "n2d",   "vdd"),
+    "xm7":    ("plvt", 4,    1,   "n2",    "n2d",   "vdd"),
+    "xm8":    ("n",    2.32, 2,   "n2",    "nbias", "vss"),
+    "xm9":    ("nlvt", 20,   0.5, "out",   "n2",    "vss"),
+    "xm10":   ("plvt", 72,   2,   "out",   "ibias", "vdd"),
+}
+
+# MIM capacitors: W, L, top plate, bottom plate, and the row beside which the top plate's lead runs
+CAPS = {
+    "xcc1": (47.4, 47.4, "n1", "out", 2),
+    "xcc2": (22.4, 22.4, "n2", "out", 0),
+}
+BOTTOM_PLATE_ROW = 1
+
+# Rows from top to bottom. A chain shares diffusion wherever its nets allow, "xm3/2" is half of xm3's
+# fingers, and the nets in "up" leave the row upwards.
+ROWS = [
+    dict(kind="p", finger=6, up={"ibias", "n2d"}, dummies=False,
+         chains=[["xmpb"], ["xmpn"], ["xmtail"], ["xm6", "xm7"], ["xm10"]]),
+    dict(kind="p", finger=8, up={"tail", "vdd"}, dummies=True,
+         chains=[["xm1a", "xm2a", "xm2b", "xm1b"]]),
+    dict(kind="n", finger=10, up={"n1", "nm"}, dummies=True,
+         chains=[["xm3/2", "xm4/2", "xm4/2", "xm3/2"]]),
+    dict(kind="n", finger=5, up={"n1", "nbias", "n2"}, dummies=False,
+         chains=[["xmnb"], ["xm8"], ["xm5"], ["xm9"]]),
+]
+
+# vertical met1 wires right of the rows, inner first
+TRUNKS = ["tail", "nm", "nbias", "n2d", "n1", "n2", "out"]
+RAILS = {"p": "vdd", "n": "vss"}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "met1.label": (68, 5), "met2.label": (69, 5),
+}
+
+# Contacts sit 0.12 um from the gate, more than the 0.055 um rule, so that met1 via pads clear the
+# gate stubs beside them on the 0.5 um driver.
+CONTACT_GAP = 0.12
+REGION = 0.17 + 2 * CONTACT_GAP
+HEAD = 0.55
+FIRST_TRACK = 1.0
+TRACK_PITCH = 0.7
+TRUNK_PITCH = 0.8
+ISLAND_GAP = 1.0
+RING_TAP = 0.41
+RING_MARGIN = 0.6
+
+
+def check_table(path):
+    netlist = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"(x\w+)\s.*sky130_fd_pr__(\w+)\s+w=([\d.]+)\s+l=([\d.]+)", line)
+        if match:
+            kind = match.group(2).replace("fet_01v8", "").replace("_", "")
+            netlist[match.group(1)] = (kind, float(match.group(3)), float(match.group(4)))
+    table = {name: device[:3] for name, device in DEVICES.items()}
+    table.update({name: ("capmimm31", cap[0], cap[1]) for name, cap in CAPS.items()})
+    stale = [f"{name} {table.get(name)} against {size}" for name, size in netlist.items() if table.get(name) != size]
+    stale += [f"{name} is not in {path}" for name in table if name not in netlist]
+    if stale:
+        sys.exit("size table differs from the schematic: " + "; ".join(stale))
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def column(lo, hi, size, pitch):
+    count = max(1, int((hi - lo - size) / pitch + 1e-9) + 1)
+    start = (lo + hi) / 2 - (count - 1) * pitch / 2
+    return [start + k * pitch for k in range(count)]
+
+
+class Canvas:
+    def __init__(self, top):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(top)
+        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x0, y0, x1, y1))
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def region(self, layer, region):
+        self.cell.shapes(self.index[layer]).insert(region)
+
+    def label(self, metal, text, x, y):
+        self.cell.shapes(self.index[metal + ".label"]).insert(db.DText(text, snap(x), snap(y)))
+
+
+# fingers and islands
+
+def fingers_of(name, finger_max, even):
+    width = DEVICES[name][1]
+    count = max(1, math.ceil(width / finger_max - 1e-9))
+    while (even and count % 2) or abs(width / count * 200 - round(width / count * 200)) > 1e-6:
+        count += 1
+    return count
+
+
+def build_islands(row):
+    """Turn a row's chains into islands of diffusion, each a list of region nets with gates between."""
+    islands = []
+    for chain in row["chains"]:
+        parts = []
+        for entry in chain:
+            name, _, half = entry.partition("/")
+            count = fingers_of(name, row["finger"], bool(half))
+            parts.append((name, count // 2 if half else count, DEVICES[name][1] / count))
+        island = None
+        for k, (name, count, width) in enumerate(parts):
+            kind, _, length, drain, gate, source = DEVICES[name]
+            starts = [source, drain]
+            if island:
+                starts.sort(key=lambda net: net != island["regions"][-1])
+            elif k + 1 < len(parts) and count % 2:
+                following = DEVICES[parts[k + 1][0]]
+                starts.sort(key=lambda net: net in (following[3], following[5]))
+            first = starts[0]
+            other = drain if first == source else source
+            if not island or island["regions"][-1] != first or island["width"] != width:
+                island = dict(kind=kind, width=width, length=length, regions=[first], gates=[])
+                islands.append(island)
+            assert island["length"] == length and island["kind"] == kind, name
+            for finger in range(count):
+                island["gates"].append(gate)
+                island["regions"].append(other if finger % 2 == 0 else first)
+
+    # Dummies get their own diffusion, so that gate, source and drain all sit on the rail.
+    if row["dummies"]:
+        rail = RAILS[row["kind"]]
+        for model, position in ((islands[0], 0), (islands[-1], len(islands) + 1)):
+            islands.insert(position, dict(model, regions=[rail, rail], gates=[rail]))
+    return islands
+
+
+def side_nets(row, upwards):
+    nets = []
+    for island in row["islands"]:
+        for net in island["regions"] + island["gates"]:
+            if (net in row["up"]) == upwards and net not in nets:
+                nets.append(net)
+    return nets
+
+
+def place_rows(rows):
+    """Stack the rows from the bottom with room for their tracks, and return each guard ring's extent."""
+    rings = {}
+    y = 0.0
+    below = None
+    for row in reversed(rows):
+        row["height"] = max(island["width"] for island in row["islands"])
+        row["nets_up"], row["nets_down"] = side_nets(row, True), side_nets(row, False)
+        down = max(1, len(row["nets_down"]))
+        if below is None or below["kind"] != row["kind"]:
+            if below is not None:
+                y = below["ring_top"] + 1.0
+            rings[row["kind"]] = [y, None]
+            y += RING_TAP + RING_MARGIN + (down - 1) * TRACK_PITCH + FIRST_TRACK
+        else:
+            y += 2 * FIRST_TRACK + (max(1, len(below["nets_up"])) + down - 1) * TRACK_PITCH
+        row["y"] = y
+        y += row["height"]
+        row["ring_top"] = y + FIRST_TRACK + (max(1, len(row["nets_up"])) - 1) * TRACK_PITCH + RING_MARGIN + RING_TAP
+        rings[row["kind"]][1] = row["ring_top"]
+        below = row
+    return rings
+
+
+# shapes
+
+def draw_island(canvas, island, x0, y0, up, stubs):
+    width, length = island["width"], island["length"]
+    top = y0 + width
+    x = x0
+    heads = set()
+    for k, net in enumerate(island["regions"]):
+        centre = x + REGION / 2
+        cuts = column(y0 + 0.1, top - 0.1, 0.17, 0.34)
+        for y in cuts:
+            canvas.square("licon", centre, y, 0.17)
+        low, high = cuts[0] - 0.165, cuts[-1] + 0.165
+        canvas.box("li", centre - 0.085, low, centre + 0.085, high)
+        for y in column(low + 0.05, high - 0.05, 0.17, 0.36):
+            canvas.square("mcon", centre, y, 0.17)
+        stubs.append((net, centre, low, high))
+        x += REGION
+        if k == len(island["gates"]):
+            break
+
+        # gate with its contact head above or below the diffusion
+        gate = island["gates"][k]
+        centre = x + length / 2
+        sign = 1 if gate in up else -1
+        edge = top if sign > 0 else y0
+        canvas.box("poly", x, y0 - 0.13 if sign > 0 else top + 0.13, x + length, edge + sign * HEAD)
+        cut = edge + sign * 0.385
+        canvas.square("licon", centre, cut, 0.17)
+        canvas.square("mcon", centre, cut, 0.17)
+        canvas.box("li", centre - 0.105, cut - 0.165, centre + 0.105, cut + 0.165)
+        heads.add(cut)
+        stubs.append((gate, centre, cut - 0.145, cut + 0.145))
+        x += length
+
+    canvas.box("diff", x0, y0, x, top)
+    for cut in heads:
+        canvas.box("npc", x0, cut - 0.185, x, cut + 0.185)
+    implant = "psdm" if island["kind"].startswith("p") else "nsdm"
+    canvas.box(implant, x0 - 0.125, y0 - 0.125, x + 0.125, top + 0.125)
+    if island["kind"].endswith("lvt"):
+        canvas.box("lvtn", x0 - 0.18, y0 - 0.18 - HEAD, x + 0.18, top + 0.18 + HEAD)
+    return x
+
+
+def via1(canvas, x, y):
+    canvas.square("via", x, y, 0.15)
+    canvas.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def cut_array(canvas, cut, x0, y0, x1, y1, pitch):
+    for x in column(x0, x1, 0.2, pitch):
+        for y in column(y0, y1, 0.2, pitch):
+            canvas.square(cut, x, y, 0.2)
+
+
+def ring(canvas, kind, x0, y0, x1, y1):
+    """Tap ring on li, with its rail on met1 down the left side."""
+    outer = db.Region(db.Box(*(round(value * 1000) for value in (x0, y0, x1, y1))))
+    inner = outer.sized(-round(RING_TAP * 1000))
+    canvas.region("tap", outer - inner)
+    canvas.region("nsdm" if kind == "p" else "psdm", outer.sized(125) - inner.sized(-125))
+    canvas.region("li", outer.sized(-80) - inner.sized(80))
+    middle = RING_TAP / 2
+    for y in (y0 + middle, y1 - middle):
+        for x in column(x0 + middle - 0.085, x1 - middle + 0.085, 0.17, 0.5):
+            canvas.square("licon", x, y, 0.17)
+    for x in (x0 + middle, x1 - middle):
+        for y in column(y0 + RING_TAP + 0.2, y1 - RING_TAP - 0.2, 0.17, 0.5):
+            canvas.square("licon", x, y, 0.17)
+    canvas.box("met1", x0 + 0.02, y0, x0 + RING_TAP - 0.02, y1)
+    for y in column(y0 + 0.1, y1 - 0.1, 0.17, 0.5):
+        canvas.square("mcon", x0 + middle, y, 0.17)
+    canvas.label("met1", RAILS[kind], x0 + middle, (y0 + y1) / 2)
+    if kind == "p":
+        canvas.box("nwell", x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
+
+
+def main(gds="build/layout/opamp.gds", schematic="ip/opamp.spice"):
+    check_table(schematic)
+    canvas = Canvas("opamp")
+    rows = [dict(row, islands=build_islands(row), stubs=[]) for row in ROWS]
+    rings = place_rows(rows)
+
+    # devices
+    for row in rows:
+        x = RING_TAP + RING_MARGIN + 0.5
+        for island in row["islands"]:
+            x = draw_island(canvas, island, x, row["y"], row["up"], row["stubs"]) + ISLAND_GAP
+        row["right"] = x - ISLAND_GAP
+    right = max(row["right"] for row in rows) + 0.5 + RING_MARGIN + RING_TAP
+    for kind, (bottom, top) in rings.items():
+        ring(canvas, kind, 0, bottom, right, top)
+
+    # met1 stubs from the devices to one met2 track a net on each side of a row
+    tracks = {}
+    for row in rows:
+        for sign, nets in ((1, row["nets_up"]), (-1, row["nets_down"])):
+            edge = row["y"] + row["height"] if sign > 0 else row["y"]
+            for k, net in enumerate(nets):
+                y = edge + sign * (FIRST_TRACK + k * TRACK_PITCH)
+                xs = []
+                for stub, x, low, high in row["stubs"]:
+                    if stub == net:
+                        canvas.box("met1", x - 0.115, low if sign > 0 else high, x + 0.115, y)
+                        via1(canvas, x, y)
+                        xs.append(x)
+                tracks.setdefault(net, []).append((y, min(xs), max(xs)))
+
+    trunk_x = {net: right + 1.0 + k * TRUNK_PITCH for k, net in enumerate(TRUNKS)}
+    for net, spans in tracks.items():
+        for y, x0, x1 in spans:
+            if net in RAILS.values():
+                x0 = RING_TAP / 2
+                via1(canvas, x0, y)
+            if net in trunk_x:
+                x1 = trunk_x[net]
+                via1(canvas, x1, y)
+            canvas.box("met2", x0 - 0.2, y - 0.15, x1 + 0.2, y + 0.15)
+
+    # Miller capacitors, stacked right of the trunks
+    # Each lead runs on met2 level with the middle of a row, where no track lies.
+    def beside(row):
+        return rows[row]["y"] + rows[row]["height"] / 2
+
+    lead_x = trunk_x[TRUNKS[-1]] + 2.0
+    strip_x = lead_x + 2.6
+    plate_x = strip_x + 2.0
+    ceiling = rings["p"][1] + 0.3
+    leads, spans = [], []
+    for width, length, top_net, _, row in sorted(CAPS.values(), key=lambda cap: cap[4]):
+        y = beside(row)
+        top = min(ceiling, y + length / 2)
+        bottom = top - length
+        assert bottom + 1 < y < top - 1, f"the {top_net} lead misses its capacitor"
+        canvas.box("capm", plate_x, bottom, plate_x + width, top)
+        canvas.box("met4", plate_x, bottom, plate_x + width, top)
+        cut_array(canvas, "via3", plate_x + 0.5, bottom + 0.5, plate_x + width - 0.5, top - 0.5, 1.0)
+        canvas.box("met4", lead_x, y - 0.8, plate_x + 1.0, y + 0.8)
+        canvas.box("met3", lead_x, y - 0.8, lead_x + 1.6, y + 0.8)
+        cut_array(canvas, "via3", lead_x + 0.3, y - 0.5, lead_x + 1.3, y + 0.5, 0.5)
+        leads.append((top_net, y, lead_x))
+        spans += [bottom, top]
+        ceiling = bottom - 2.0
+
+    # One met3 sheet under both is their bottom plate, since a notch between two plates breaks met3.3c.
+    widest = max(cap[0] for cap in CAPS.values())
+    canvas.box("met3", plate_x - 0.5, min(spans) - 0.5, plate_x + widest + 0.5, max(spans) + 0.5)
+    canvas.box("met3", strip_x, min(spans) - 0.5, plate_x, max(spans) + 0.5)
+    leads.append((list(CAPS.values())[0][3], beside(BOTTOM_PLATE_ROW), strip_x))
+    for net, y, x in leads:
+        canvas.box("met2", x, y - 0.8, x + 1.6, y + 0.8)
+        cut_array(canvas, "via2", x + 0.3, y - 0.5, x + 1.3, y + 0.5, 0.45)
+        canvas.box("met2", trunk_x[net] - 0.2, y - 0.25, x + 0.8, y + 0.25)
+        via1(canvas, trunk_x[net], y)
+        tracks[net].append((y, trunk_x[net], trunk_x[net]))
+
+    for net, x in trunk_x.items():
+        ys = [y for y, _, _ in tracks[net]]
+        canvas.box("met1", x - 0.16, min(ys) - 0.16, x + 0.16, max(ys) + 0.16)
+
+    # port labels, the rails' are on the rings
+    for net in ("inn", "inp", "out", "ibias"):
+        y, x0, x1 = tracks[net][0]
+        if net in trunk_x:
+            canvas.label("met1", net, trunk_x[net], y)
+        else:
+            canvas.label("met2", net, (x0 + x1) / 2, y)
+
+    Path(gds).parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(gds)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])
