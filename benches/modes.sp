@@ -10,20 +10,21 @@ vclk clk_s 0 pulse(0 {vdd} 5u 1n 1n 4.999u 10u)
 rclk clk_s clk 50
 
 * input steps: 0.75 V, 1.05 V while buffered, 0.7 V while held
-vvin vin_s 0 pwl(0 0.75 150u 0.75 150.1u 1.05 350u 1.05 350.1u 0.7)
+* Normal mode runs 19 periods first, so the first reading is clear of the start from an empty C2.
+vvin vin_s 0 pwl(0 0.75 250u 0.75 250.1u 1.05 450u 1.05 450.1u 0.7)
 rvin vin_s vin 1k
 vrefl vrefl 0 0.65
 vrefh vrefh 0 1.15
 
 * tester pins, changed on falling clk edges
-* buffer (01): test_en up at 102 us, bits at edges 13 and 14, released at 247 us while clk is high
-* hold (10): test_en up at 302 us, bits at edges 33 and 34, released at 441 us while clk is low
-* step (11): test_en up at 502 us, bits at edges 53 and 54
-vtest test_en_s 0 pwl(0 0 102u 0 102.001u {vdd} 247u {vdd} 247.001u 0 302u 0 302.001u {vdd}
-+ 441u {vdd} 441.001u 0 502u 0 502.001u {vdd})
+* buffer (01): test_en up at 202 us, bits at edges 23 and 24, released at 347 us while clk is high
+* hold (10): test_en up at 402 us, bits at edges 43 and 44, released at 541 us while clk is low
+* step (11): test_en up at 602 us, bits at edges 63 and 64
+vtest test_en_s 0 pwl(0 0 202u 0 202.001u {vdd} 347u {vdd} 347.001u 0 402u 0 402.001u {vdd}
++ 541u {vdd} 541.001u 0 602u 0 602.001u {vdd})
 rtest test_en_s test_en 1k
-vmode mode_in_s 0 pwl(0 0 130u 0 130.001u {vdd} 140u {vdd} 140.001u 0 320u 0 320.001u {vdd}
-+ 330u {vdd} 330.001u 0 520u 0 520.001u {vdd})
+vmode mode_in_s 0 pwl(0 0 230u 0 230.001u {vdd} 240u {vdd} 240.001u 0 420u 0 420.001u {vdd}
++ 430u {vdd} 430.001u 0 620u 0 620.001u {vdd})
 rmode mode_in_s mode_in 1k
 
 xdut vin vrefl vrefh clk test_en mode_in out test_pin vdd 0 sc_filter
@@ -32,7 +33,7 @@ cpin test_pin 0 100p
 .ic v(test_pin)=0
 
 .save v(out) v(test_pin)
-.tran 50n 860u
+.tran 50n 960u
 
 .control
 set num_threads=1
@@ -41,17 +42,17 @@ run
 * samples at the end of phase 2, 5 ns before rising edge k
 * Held levels are read from the first gated phase 2 on, because the early switches' injection at the end of
 * the last running phase 2 still moves out by about 1.6 mV.
-meas tran normal_v find v(out) at=94.995u
-meas tran held_first_v find v(out) at=154.995u
-meas tran held_last_v find v(out) at=244.995u
-meas tran pin_buffer_v find v(test_pin) at=244.995u
-meas tran after_buffer_v find v(out) at=264.995u
-meas tran hold_first_v find v(out) at=354.995u
-meas tran hold_last_v find v(out) at=434.995u
-meas tran pin_hold_v find v(test_pin) at=434.995u
-meas tran after_hold_v find v(out) at=454.995u
-meas tran step_low_v find v(out) at=694.995u
-meas tran step_high_v find v(out) at=854.995u
+meas tran normal_v find v(out) at=194.995u
+meas tran held_first_v find v(out) at=254.995u
+meas tran held_last_v find v(out) at=344.995u
+meas tran pin_buffer_v find v(test_pin) at=344.995u
+meas tran after_buffer_v find v(out) at=364.995u
+meas tran hold_first_v find v(out) at=454.995u
+meas tran hold_last_v find v(out) at=534.995u
+meas tran pin_hold_v find v(test_pin) at=534.995u
+meas tran after_hold_v find v(out) at=554.995u
+meas tran step_low_v find v(out) at=794.995u
+meas tran step_high_v find v(out) at=954.995u
 
 * expected levels
 * The first phase 2 after a release integrates a fresh sample of the new input onto the held charge.

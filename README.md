@@ -18,6 +18,7 @@ and the controller is synthesisable SystemVerilog.
                                               vg ├──┤C3├─ S6 ─┐        │
                                                  │  S5a, S5b: plates  │
                                                  │  to VSS in φ1      │
+                                                 ├── S8 (φ1e) ──┤Cv├── VSS
                                                  └── (−)              │
                                             VSS ──── (+)  opamp  ─────┴── out ── SAR 10 pF
                                                                   │
@@ -33,8 +34,16 @@ The output follows
 
 with C1 = C3 = 10 and C2 = 12 units of 0.2 pF, so p = 0.5455, the ideal corner is 9.96 kHz and the ideal gain
 at 1 kHz is 0.9948. The SAR reads out at the end of φ2 (the rising clk edge). It may disconnect its capacitor to
-convert, and must reconnect it during φ1, at least 1 us before clk falls, from a voltage inside the output range
+convert, and must reconnect it during φ1, at least 2 us before clk falls, from a voltage inside the output range
 of 0.65 V to 1.15 V.
+
+The summing node vg sits at VSS, so any dip below VSS turns on the off NMOS switches beside it and loses
+charge. Two parts of the network keep the dips small. Cv (2.4 pF) hangs on vg through S8 while φ1e is high, so
+a SAR reconnecting from the far end of the range pulls vg to about -0.2 V instead of -0.36 V. Cv is off in φ2,
+which keeps the integrate phase's feedback factor. The loop in φ1 is slower with Cv attached, which is why the
+SAR must be back 2 us before clk falls, and the SAR still has 3 us to convert. S3 is a slow device, so C1's
+charge arrives at the start of φ2 at a rate that the op-amp can follow, and vg dips to about -0.23 V on a full
+0.5 V step instead of -0.38 V.
 
 ## Ports
 
@@ -111,13 +120,19 @@ corner, and prints its corner frequency and 1 kHz gain. The second passes the te
     make filter
     make test
 
-`make test` runs the Python tests and then `signoff run signoff/sc_filter.toml`, which runs every bench at every
-corner and holds each figure to its limit. The sign-off command `signoff` is a required tool. Only a run whose
+`make test` runs the Python tests and then `signoff run` on both configurations. `signoff/opamp.toml` checks the
+drawn op-amp core (DRC in KLayout and Magic, LVS in netgen, the C-only extraction) and its extracted phase margin.
+`signoff/sc_filter.toml` runs every bench at every corner with the op-amp extracted and holds each figure to its
+limit. The sign-off command `signoff` is a required tool. Only a run whose
 last line is SIGNOFF PASS is signed off. Rows that are not met yet stand in `signoff/pending`, which `.ci/run`
-prints. `make sizing` prints the op-amp's sizing from the settling-time solver.
+prints. `make sizing` prints the op-amp's sizing from the settling-time solver. `make layout` draws the op-amp
+core into `build/layout/opamp.gds`, and `make layout-picture` writes `doc/opamp_layout.png` from it. Two longer
+runs stay outside CI and record their results: `make crossings` writes `doc/crossings.md`, and `make droop`
+measures how fast a held output droops at 85 C.
 
 Required tools: `signoff`, ngspice 45 with the d_cosim code model and Icarus Verilog 13 (ivlng), the SKY130 PDK
-under `PDK_ROOT`, GNU make, patch and Python 3.11 with venv. The Makefile installs numpy, scipy and pytest into
+under `PDK_ROOT`, KLayout, Magic and Netgen, a Python with the klayout module named by `PYTHON_EXE`, GNU make,
+patch and Python 3.11 with venv. The Makefile installs numpy, scipy and pytest into
 `build/venv`.
 
 ## Layout of the repository
@@ -125,9 +140,10 @@ under `PDK_ROOT`, GNU make, patch and Python 3.11 with venv. The Makefile instal
 | Path | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the top level `sc_filter.spice` |
+| `layout/` | the klayout.db script that draws the op-amp core, and the one that pictures it |
 | `rtl/` | the mode controller |
 | `benches/` | ngspice decks, and `sample_gain.py`, which fits the tone benches' samples |
 | `design/` | the settling-time solver and the op-amp sizing table it generates |
-| `signoff/` | the sign-off configuration, the locked rows and the pending list |
+| `signoff/` | the two sign-off configurations, the locked rows and the pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review and the log of design failures |
+| `doc/` | the design review, the log of design failures, the crossings record and the layout picture |

@@ -75,3 +75,73 @@ PMOS, and moving that PMOS to the supply end cut it to 2 mV. The trapezoidal rul
 
 A two-dimensional root search for alpha and xi from fixed start points missed solutions that exist (for
 example PM 77.5 degrees with xi0 0.8). The solver now scans xi, takes alpha from A.4 and solves A.7 with brentq.
+
+## Input pair out of headroom at fs and ff, 85 C
+
+With an LVT input pair, the loop bench gave 79.6 dB at fs 85 C 1.62 V and out = 0.9 V, and 75.5 dB at
+out = 1.15 V. The pair's threshold falls to 0.38 V there while the LVT loads still need 0.58 V of gate
+voltage, so the pair had 0.32 V across it against a vdsat of 0.44 V. Its intrinsic gain dropped to about 3,
+so stage 2's small imbalance reached the input almost undivided and the systematic offset was -3.1 mV (-1.1 mV
+at ff 85 C 1.62 V). A regular-threshold pair alone moved the problem to the tail, which then had 0.18 V to
+0.35 V across it against a vdsat of 0.2 V to 0.37 V at every 1.62 V corner. The fix is a regular-threshold pair
+with every PMOS mirror of the op-amp twice as wide at the same ratios, which lowers their vdsat by about 30%.
+On the schematic (commit d48ce84, `signoff sim` of loop and offset with ff 85 C 1.62 V added as a corner), the
+least gain over out = 0.65 V to 1.15 V is 107.0 to 109.9 dB, the systematic offset is under 0.25 mV at every
+corner, and the 40 mismatch runs at ss_hot give a sigma of 1.37 mV and 4.1 mV for the offset row.
+
+## Summing node losing charge at each SAR reconnection
+
+With out held at 1.15 V and the SAR reconnecting its 10 pF from 0.65 V in every phase 1, the kick reached vg
+through C2 while S4 and S7 were open and pulled it to -0.36 V. The off S4 and S7 then conducted below
+threshold, and nothing restored the lost charge in hold or buffer mode. The new hold_walk bench gave a walk of
+-17.6 mV over 40 periods at ss_hot. The fix is S8 and Cv, a 2.4 pF array that vg sees only while the early
+phase-1 line is high, so phase 2 keeps its feedback factor. The kick now pulls vg to about -0.2 V, and the walk
+is 0.45 mV at ss_hot. The attempts, all at ss_hot with the SAR back 1 us before clk falls:
+
+| S8 | Cv | Walk over 40 kicks | Step-dependent end error | Tone THD |
+|---|---|---|---|---|
+| 0.42/1 um | 2.4 pF, 4.8 pF | -3.6 mV, -3.5 mV | | |
+| 4, 10, 20/0.15 um | 4.8 pF | +0.19, +0.16, -0.10 mV | -4.8 mV (4 um) | |
+| 10/0.15 um | 1.2 pF | -1.42 mV | -5.6 mV | |
+| 2/0.15 um | 1.6 pF | -0.29 mV | -2.72 mV | -65.1 dBc |
+| 2/0.15 um | 2.4 pF | +0.03 mV | -3.01 mV | -65.6 dBc |
+
+A 0.42/1 um switch is too slow for a kick that lasts a few nanoseconds. The walk figures of this table come
+from a network-level deck that was not kept, and the rest from `signoff sim` of hold_walk, settle and tone.
+
+## Kick not absorbed before phase 1 ends
+
+With Cv attached, the loop in phase 1 has about half its phase-2 bandwidth. A kick 1 us before clk falls had not
+settled when S8 opened (3.7 mV left on out at ss_hot, 10.3 mV at ss_cold), and Cv carried the rest of vg's error
+into phase 2. That is a sample error in normal mode, and it left the tone's THD at -65.6 dBc at ss_hot and the
+step-dependent end error at -3.3 mV. The SAR interface now asks for the reconnection at least 2 us before clk
+falls, which still leaves the SAR 3 us to convert. The leftover is then 0.16 mV at ss_hot and 0.4 mV at ss_cold.
+
+## Charge lost while vg dips at the start of phase 2
+
+The settle bench's rising step dumps C1's 2.2 pC at once. vg fell to -0.38 V at ss_hot, the off S2 and S5b
+conducted, and the step ended 2.4 mV short of charge balance while the falling step, which pushes vg up, did
+not. S3 is now a slow 0.42/2 um device, so C1's charge arrives at the rate that the op-amp can follow. vg then
+dips to -0.23 V and the step-dependent end error at ss_hot is -0.17 mV, against -0.39 mV with a 0.42/1 um S3
+and -3.3 mV with the 1/0.15 um one. Settling at ss_hot grows from 1.68 us to 1.99 us, and the worst of the 40
+mismatch runs is 2.08 us. Longer S2 and S5b (L 2 or 4 um), two in series, or no junction area on them moved
+both end errors by their channel charge and left the step-dependent part as it was. Removing them shows that
+they carry most of it at ff 85 C 1.62 V, where it is -0.70 mV.
+
+## Modes bench read normal mode during the start
+
+At ss -40 C 1.98 V, sf -40 C 1.98 V and ss 85 C 1.62 V with low R and C, the modes bench failed its normal-mode
+check by 5.1 to 6.4 mV. It read the ninth sample after power-up, and the filter starts from an empty C2, so
+p^9 of the 0.75 V input was still there. Normal mode now runs 19 periods before the first reading and every
+later event moved by 100 us. The check then passes at those crossings and at tt (`signoff sim` of modes on
+benches/crossings.toml, normal-mode error 0.85 mV at tt and 1.4 mV at ss 85 C 1.62 V with low R and C).
+
+## Step-dependent end error at the hot crossings
+
+At ff 85 C 1.62 V (R and C low, and high) and at sf 85 C 1.62 V, the settle bench's step-dependent end error is
+-0.70, -0.79 and -0.81 mV against the own row's 0.25 mV, while every CI corner is within 0.18 mV. The misses
+follow the corners with fast PMOS and a hot die. These attempts at sf 85 C 1.62 V did not move it: S2 and S5b
+at L 0.15, 0.5, 2 and 4 um, two in series, and with no junction area (-0.85 to -0.87 mV, with only their channel
+charge moving both end errors), and S8 at L 0.5 um. A slower S3 (L 3 um) gave -0.53 mV at ff 85 C 1.62 V and
+costs 0.13 us of settling. With S2 and S5b taken out the error fell to -0.25 mV, but the network needs them.
+The case stays listed in `signoff/pending` with these figures.
