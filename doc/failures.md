@@ -140,8 +140,8 @@ benches/crossings.toml, normal-mode error 0.85 mV at tt and 1.4 mV at ss 85 C 1.
 
 At ff 85 C 1.62 V (R and C low, and high) and at sf 85 C 1.62 V, the settle bench's step-dependent end error is
 -0.70, -0.79 and -0.81 mV against the own row's 0.25 mV, while every CI corner is within 0.18 mV. The misses
-follow the corners with fast PMOS and a hot die. These attempts at sf 85 C 1.62 V did not move it: S2 and S5b
-at L 0.15, 0.5, 2 and 4 um, two in series, and with no junction area (-0.85 to -0.87 mV, with only their channel
-charge moving both end errors), and S8 at L 0.5 um. A slower S3 (L 3 um) gave -0.53 mV at ff 85 C 1.62 V and
+follow the corners with fast PMOS and a hot die. These attempts did not move it: S2 and S5b at L 2 and 4 um,
+two in series, with no junction area, and S8 at L 0.5 um at ff 85 C 1.62 V (-0.64 to -0.69 mV), and S2 and S5b at
+L 0.15 and 0.5 um at sf 85 C 1.62 V (-0.87 and -0.85 mV). Their channel charge moved both end errors alike. A slower S3 (L 3 um) gave -0.53 mV at ff 85 C 1.62 V and
 costs 0.13 us of settling. With S2 and S5b taken out the error fell to -0.25 mV, but the network needs them.
 The case stays listed in `signoff/pending` with these figures.
