@@ -117,12 +117,70 @@ Second review
    * - 3
      - Rows that the specification sets on the extracted op-amp are judged on the schematic.
      - Layout parasitics could hide a phase-margin miss
-     - The op-amp layout and its analog configuration are not built yet. Those rows stay on the pending list
-       until the extracted netlist passes them.
-     - ``signoff/pending``
+     - The op-amp core is drawn by ``layout/opamp.py``, and every bench of the filter simulates its C-only
+       extraction. ``signoff/opamp.toml`` holds its DRC, LVS and extracted phase margin.
+     - ``signoff/opamp.toml``, and every row of ``signoff/sc_filter.toml``
    * - 4
      - Releasing hold while the ungated phase-2 line is still high lets a stray phase-2 pulse through.
      - Can dump C1 and C2 charge
      - Hold is applied at the gate of the phase-2 branch, ahead of the delay that makes phase 2 from the early
        phase, where a high clk already blocks it.
      - clock_hold_glitch row and first_sample_after_release row at every corner
+
+Review of the first landing
+---------------------------
+
+The landed filter was simulated outside CI, one suspicious case a bench at one corner, at the crossings of the
+ranges, and with tones that no bench uses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The SAR reconnecting from 0.65 V while out holds 1.15 V pulls vg to -0.36 V, and the off S4 and S7
+       leak. Out walked -17.6 mV over 40 periods of hold at ss_hot, and the tone's THD was -59.8 dBc.
+     - Corrupts held outputs, misses the THD aim
+     - Cv (2.4 pF) on vg through S8 while the early phase-1 line is high, so the dip is about -0.2 V and
+       phase 2 keeps its feedback factor. S3 is slow, so the phase-2 dip is -0.23 V instead of -0.38 V.
+     - hold_walk row (40 periods of hold and of buffer mode), tone_thd row, at every corner
+   * - 14
+     - An LVT input pair falls into triode at fs and ff, 85 C, 1.62 V. The gain was 79.6 dB at fs_hot and
+       75.5 dB there at out = 1.15 V.
+     - Misses dc_gain
+     - Regular-threshold pair, and every PMOS mirror twice as wide. fs_hot is a CI corner, and the loop
+       benches report the least gain and phase margin over out = 0.65 V, 0.9 V and 1.15 V.
+     - dc_gain row at every corner, extracted, and ``signoff/opamp.toml``
+   * - 15
+     - With C1 = C3 both on VSS the output is vin + 2 Vos, and the systematic offset was -3.1 mV at fs_hot,
+       so the modes bench failed three checks there.
+     - Misses modes at fs_hot
+     - The pair's headroom fix takes the systematic offset under 0.25 mV at every corner.
+     - tone_dc_error row (the DC term of the tone's samples against 0.9 V, within 5 mV), offset row
+   * - 16
+     - The interface allowed the SAR back 1 us before clk falls, and the settle bench used 2.02 us. With Cv
+       attached, the kick was 3.7 mV from settled at ss_hot and 10.3 mV at ss_cold when S8 opened.
+     - Sample error in normal mode
+     - The SAR must be back at least 2 us before clk falls, and every bench with the SAR reconnects at
+       exactly that limit.
+     - sar_reconnect row, and settle's kick_tail figures
+   * - 17
+     - The settle bench's end value had no limit. Rising against falling, it differed by 0.7 mV at tt and
+       1.7 mV at ss_hot.
+     - A short step could meet the settling row
+     - The slow S3 and the 2 us interface. The step-dependent part is within 0.18 mV at every CI corner, but
+       -0.70 to -0.81 mV at ff and sf, 85 C, 1.62 V, which stays listed.
+     - settle_end_step row, ``doc/crossings.md``, ``signoff/pending``
+   * - 18
+     - Long holds droop with no stated limit, and the clock generator drew 6.7 uA at ff 85 C 1.62 V and
+       11.9 uA at fs 85 C 1.62 V.
+     - Undocumented droop, wasted current
+     - Every short PMOS of the clock generator became a regular-threshold device, because the minimum-length
+       LVT ones leaked 0.3 to 0.55 uA each when off. The current is now 0.10 to 0.26 uA at every corner and
+       crossing. The README states the longest hold for a 1 mV change, 0.78 ms at ff 85 C 1.62 V.
+     - clock_supply_current row, ``make droop``

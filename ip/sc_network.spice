@@ -32,55 +32,55 @@ xs7 c3t p2e vg vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=
 * dip, which keeps the off S4 and S7 out of conduction, and it is off in phase 2, which keeps the feedback factor.
 xs8 vg p1e cvt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 3 kOhm, follows a kick of a few ns; wider leaks more in phase 2
 xcv_0 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 0.2 pF, 2.4 pF in all
-xcv_1 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xcv_2 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xcv_3 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xcv_4 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xcv_5 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xcv_6 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xcv_7 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xcv_8 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xcv_9 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xcv_10 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xcv_11 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
+xcv_1 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcv_2 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcv_3 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcv_4 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcv_5 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcv_6 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcv_7 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcv_8 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcv_9 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcv_10 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcv_11 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * C1, ten 0.2 pF units, top plates on the switched top-plate node
 xc1_0 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 0.2 pF
-xc1_1 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc1_2 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc1_3 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc1_4 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc1_5 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc1_6 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc1_7 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc1_8 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc1_9 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
+xc1_1 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_2 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_3 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_4 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_5 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_6 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_7 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_8 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1_9 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * C2, twelve units across the op-amp, bottom plates on out
 xc2_0 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 0.2 pF
-xc2_1 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc2_2 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc2_3 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc2_4 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc2_5 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc2_6 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc2_7 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc2_8 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc2_9 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc2_10 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc2_11 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
+xc2_1 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_2 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_3 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_4 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_5 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_6 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_7 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_8 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_9 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_10 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc2_11 vg out sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * C3, ten units
 xc3_0 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 0.2 pF
-xc3_1 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc3_2 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc3_3 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc3_4 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc3_5 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc3_6 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc3_7 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc3_8 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
-xc3_9 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit
+xc3_1 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_2 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_3 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_4 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_5 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_6 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_7 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_8 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc3_9 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * dummy ring, both plates on vss
 xcd_0 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ edge dummy

@@ -45,6 +45,11 @@ SAR must be back 2 us before clk falls, and the SAR still has 3 us to convert. S
 charge arrives at the start of φ2 at a rate that the op-amp can follow, and vg dips to about -0.23 V on a full
 0.5 V step instead of -0.38 V.
 
+A held output (hold and buffer modes) is kept by C2 alone, so junction and channel leakage on vg moves it
+slowly. At 85 C it rises by 0.32 to 1.29 mV/ms, fastest at ff 85 C 1.62 V, so a hold is good to 1 mV for
+0.78 ms. These figures are from `make droop` at commit e918735 with the clock generator of the next commit,
+with the SAR's 10 pF connected and out held at 0.65 V and 1.15 V.
+
 ## Ports
 
 | Port | Direction | Range | Use |

@@ -145,3 +145,12 @@ two in series, with no junction area, and S8 at L 0.5 um at ff 85 C 1.62 V (-0.6
 L 0.15 and 0.5 um at sf 85 C 1.62 V (-0.87 and -0.85 mV). Their channel charge moved both end errors alike. A slower S3 (L 3 um) gave -0.53 mV at ff 85 C 1.62 V and
 costs 0.13 us of settling. With S2 and S5b taken out the error fell to -0.25 mV, but the network needs them.
 The case stays listed in `signoff/pending` with these figures.
+
+## Clock generator leaking at fast hot corners
+
+The clock generator drew 6.7 uA at ff 85 C 1.62 V and 11.9 uA at fs 85 C 1.62 V, against 0.1 to 0.5 uA
+elsewhere. Each of its 36 short PMOS was an LVT device of L 0.35 um, which leaks 0.31 uA (ff) to 0.55 uA (fs)
+when off at 85 C, and about half of them are off in any state. They are now regular-threshold devices of L 0.15
+um at the same width, with an on-current within 15% and an off-current of a few nA. The long LVT devices that
+set the delays stay. The current is 0.10 to 0.26 uA at every corner and crossing (`signoff sim` of clock_edges),
+and the new clock_supply_current row holds it under 1 uA.
