@@ -193,6 +193,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
     parser.add_argument("--bench", action="append", help="only this bench (repeatable)")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="simulations at once, one thread each")
     args = parser.parse_args()
 
     commit = commit_text()
@@ -205,7 +206,7 @@ def main():
         sys.exit("crossings: nothing to run")
 
     jobs = [(bench, corner["name"]) for bench in benches for corner in corners]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
         finished = list(pool.map(lambda job: run(*job), jobs))
 
     order = {name: k for k, name in enumerate(corner["name"] for corner in corners)}
