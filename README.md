@@ -47,8 +47,8 @@ charge arrives at the start of φ2 at a rate that the op-amp can follow, and vg 
 
 A held output (hold and buffer modes) is kept by C2 alone, so junction and channel leakage on vg moves it
 slowly. At 85 C it rises by 0.32 to 1.29 mV/ms, fastest at ff 85 C 1.62 V, so a hold is good to 1 mV for
-0.78 ms. These figures are from `make droop` at commit e918735 with the clock generator of the next commit,
-with the SAR's 10 pF connected and out held at 0.65 V and 1.15 V.
+0.78 ms. These figures are from `make droop` at commit 04f3395, with the SAR's 10 pF connected and out held
+at 0.65 V and 1.15 V (ss_hot 0.50 and 0.56 mV/ms, fs_hot 0.32 and 0.40 mV/ms).
 
 ## Ports
 
@@ -147,7 +147,7 @@ patch and Python 3.11 with venv. The Makefile installs numpy, scipy and pytest i
 | `ip/` | one SPICE subcircuit a block, and the top level `sc_filter.spice` |
 | `layout/` | the klayout.db script that draws the op-amp core, and the one that pictures it |
 | `rtl/` | the mode controller |
-| `benches/` | ngspice decks, and `sample_gain.py`, which fits the tone benches' samples |
+| `benches/` | ngspice decks, `sample_gain.py`, which fits the tone benches' samples, and `crossings.py` with its configuration |
 | `design/` | the settling-time solver and the op-amp sizing table it generates |
 | `signoff/` | the two sign-off configurations, the locked rows and the pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
