@@ -24,7 +24,9 @@ With Cc2 tied to vss instead of out, the loop bench still reported 80 degrees at
 oscillated from 0.03 V to 1.4 V. The Bode phase margin of the outer loop cannot see right-half-plane poles of
 the inner Miller loop. The loop benches now run a 10 mV unity-gain step on a second copy first, print its
 peak-to-peak swing 6 us later as `step_ringing_mv`, and print no phase margin while it exceeds 1 mV. The
-case is kept as the planted fault `tests/faults/cc2_to_ground.patch`.
+case was kept as a planted fault. Since the op-amp is drawn, the same slip is planted in the netlist and the
+layout as `tests/faults/cc2_on_stage2_diode.patch`, with Cc2 taken to the stage-2 mirror's diode, where the
+Bode phase margin reads about 95 degrees while the step swings 1.5 V.
 
 ## Controller saw two rising edges a clock
 
@@ -154,3 +156,10 @@ when off at 85 C, and about half of them are off in any state. They are now regu
 um at the same width, with an on-current within 15% and an off-current of a few nA. The long LVT devices that
 set the delays stay. The current is 0.10 to 0.26 uA at every corner and crossing (`signoff sim` of clock_edges),
 and the new clock_supply_current row holds it under 1 uA.
+
+## Planted op-amp faults stopped applying
+
+Once every filter bench simulated the extracted op-amp, the two planted op-amp faults patched only the netlist,
+which no longer set what was simulated, and the first CI run at commit 5ee6cd1 failed its faults check
+(stale_cc1 moved no row, and the Cc2 patch no longer applied after the wire loads left the netlist). Both
+faults now patch the netlist and the layout script together and rebuild the layout.
