@@ -78,25 +78,30 @@ every mode line changes only at a rising clk edge.
 
 ## Results
 
-The table below is `build/signoff/sc_filter/spec/table.md` from the CI run (`.ci/run` on a clean clone) of
-commit b3380d4. Every figure comes from the schematics with estimated wire loads, because no block is drawn
-yet, and the Status column says so. Rows marked not measured have no bench yet and stand in
+The table below is `build/signoff/sc_filter/spec/table.md` from the CI run (`.ci/run` on a clean clone, 449 s)
+of commit 3677da8, with its Status column reworded to say what was simulated. Every bench of the filter
+simulates the C-only extraction of the drawn op-amp core, and the other blocks as schematics with estimated
+wire loads. Signoff's own status reads "on the schematic" for all of them, because the configuration mixes the
+two. The clock generator's rows involve no op-amp. The op-amp alone is signed off in `signoff/opamp.toml`, with
+zero DRC errors in KLayout and Magic, an LVS match and an extracted phase margin of 66.4 degrees at worst
+(fs_hot), which ended SIGNOFF PASS in the same run. The core takes 9,414 um² and its extraction adds 716 fF of
+wiring capacitance (`doc/opamp_layout.png`, drawn by `layout/opamp.py`). Rows marked not measured have no bench yet and stand in
 `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 0.05% settling of a 0.65 V to 1.15 V output step into 10 pF, integrate-phase feedback | at most 2.5 | 1.5183 | us | ss_hot | 0.82402 | 1.5183 | met on the schematic |
-| 0.05% settling, every one of 40 fixed-seed mismatch runs | at most 2.5 | 1.6374 | us | ss_hot sample 34 | 1.4472 | 1.6374 | met on the schematic |
-| open-loop DC gain | at least 80 | 101.73 | dB | ss_hot | 101.73 | 109.36 | met on the schematic |
-| phase margin in unity gain with 10 pF | at least 55 | 64.396 | deg | ff_cold | 64.396 | 68.068 | met on the schematic |
-| phase margin in unity gain with 10 pF and the test-pin network attached | at least 55 | 64.025 | deg | ff_cold | 64.025 | 67.707 | met on the schematic |
-| untrimmed input offset, mean magnitude plus three sigma of 40 runs | at least -10, at most 10 | -4.877 | mV | ss_hot, 3sigma of 40 samples | -4.877 | 4.8167 | met on the schematic |
-| bias start-up after a 10 us supply ramp | at most 20 | 10.63 | us | ss_cold | 10.33 | 10.63 | met on the schematic |
-| corner frequency from a tone's gain | at least 9.6, at most 10.4 | 9.9364 | kHz | tt | 9.9364 | 9.9364 | met on the schematic |
-| gain of a 1 kHz, 0.5 Vpp tone over two periods against the ideal filter | at least -1, at most 1 | -0.1985 | % | ss_hot | -0.1985 | 0.031991 | met on the schematic |
-| settled test-pin voltage against the output node in buffer mode | at least -1, at most 1 | -0.002 | mV | ss_hot | -0.002 | 0 | met on the schematic |
-| supply power while filtering | at most 220 | 129.2 | uW | tt | 129.2 | 129.2 | met on the schematic |
-| checks failed while the whole filter is loaded serially with each of its four modes | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| 0.05% settling of a 0.65 V to 1.15 V output step into 10 pF, integrate-phase feedback | at most 2.5 | 1.9851 | us | ss_hot | 1.0711 | 1.9851 | met, op-amp extracted |
+| 0.05% settling, every one of 40 fixed-seed mismatch runs | at most 2.5 | 2.0834 | us | ss_hot sample 26 | 1.9199 | 2.0834 | met, op-amp extracted |
+| open-loop DC gain | at least 80 | 107.52 | dB | fs_hot | 107.52 | 109.68 | met, op-amp extracted |
+| phase margin in unity gain with 10 pF | at least 55 | 66.362 | deg | fs_hot | 66.362 | 67.88 | met, op-amp extracted |
+| phase margin in unity gain with 10 pF and the test-pin network attached | at least 55 | 66.019 | deg | fs_hot | 66.019 | 67.476 | met, op-amp extracted |
+| untrimmed input offset, mean magnitude plus three sigma of 40 runs | at least -10, at most 10 | -4.3704 | mV | ss_hot, 3sigma of 40 samples | -4.3704 | 4.3122 | met, op-amp extracted |
+| bias start-up after a 10 us supply ramp | at most 20 | 10.61 | us | ss_cold | 10.33 | 10.61 | met, op-amp extracted |
+| corner frequency from a tone's gain | at least 9.6, at most 10.4 | 9.9572 | kHz | tt | 9.9572 | 9.9572 | met, op-amp extracted |
+| gain of a 1 kHz, 0.5 Vpp tone over two periods against the ideal filter | at least -1, at most 1 | 0.017299 | % | ss_hot | 0.0031551 | 0.017299 | met, op-amp extracted |
+| settled test-pin voltage against the output node in buffer mode | at least -1, at most 1 | 0.352 | mV | ff_cold | 0.235 | 0.352 | met, op-amp extracted |
+| supply power while filtering | at most 220 | 125.01 | uW | tt | 125.01 | 125.01 | met, op-amp extracted |
+| checks failed while the whole filter is loaded serially with each of its four modes | at most 0 | 0 |  | tt | 0 | 0 | met, op-amp extracted |
 | model's settling time against the transistors' at the same corner | at least -15, at most 15 |  | % |  |  |  | not measured |
 | THD of 0.6 Vpp at 1 kHz over 4096 samples, from the model | at most -66 |  | dBc |  |  |  | not measured (stretch) |
 | integrated output noise, estimated from .noise plus kT/C | at most 120 |  | uV |  |  |  | not measured (stretch) |
@@ -105,17 +110,26 @@ yet, and the Status column says so. Rows marked not measured have no bench yet a
 | routing, DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| change of the held output when the SAR reconnects its 10 pF in phase 1 from the far end of the output range | at most 1 | 0.393 | mV | ss_hot | 0.009 | 0.393 | met on the schematic |
-| peak-to-peak output 6 us after a 10 mV unity-gain step with 10 pF, which an oscillating inner loop fails | at most 1 | 7.1377e-07 | mV | ff_cold | 1.3034e-08 | 7.1377e-07 | met on the schematic |
-| the same step with the test-pin network attached | at most 1 | 9.7827e-06 | mV | ss_cold | 9.7027e-07 | 9.7827e-06 | met on the schematic |
-| least lead of an early phase over its late phase, over every edge | at least 5 | 7.4802 | ns | ff_cold | 7.4802 | 25.574 | met on the schematic |
-| least non-overlap between the two phase families, over every edge | at least 5 | 7.7393 | ns | ff_cold | 7.7393 | 28.857 | met on the schematic |
-| highest phase-2 level while hold is set, from the edge that enters hold to the half period after its release | at most 0.2 | 0.015855 | V | ff_cold | 0.0020011 | 0.015855 | met on the schematic |
-| largest lead of an early phase over its late phase | at most 100 | 30.091 | ns | ss_hot | 9.066 | 30.091 | met on the schematic |
-| largest non-overlap between the two phase families | at most 100 | 32.025 | ns | ss_hot | 8.2255 | 32.025 | met on the schematic |
-| highest level on an input-select line that must stay off while the references swap | at most 0.2 | 0.02666 | V | ff_cold | 0.01475 | 0.02666 | met on the schematic |
-| shortest phase-2 pulse, which the settling budget needs whole | at least 4500 | 4938.1 | ns | ss_hot | 4938.1 | 4982.4 | met on the schematic |
-| first sample after buffer and hold modes, against charge balance on the held output | at least -5, at most 5 | 0.86879 | mV | ff_cold | 0.31946 | 0.86879 | met on the schematic |
+| change of the held output when the SAR reconnects its 10 pF in phase 1 from the far end of the output range | at most 1 | 0.006 | mV | ss_hot | 0 | 0.006 | met, op-amp extracted |
+| peak-to-peak output 6 us after a 10 mV unity-gain step with 10 pF, which an oscillating inner loop fails | at most 1 | 8.3979e-07 | mV | ff_cold | 6.9564e-09 | 8.3979e-07 | met, op-amp extracted |
+| the same step with the test-pin network attached | at most 1 | 9.5831e-06 | mV | ss_hot | 5.4018e-06 | 9.5831e-06 | met, op-amp extracted |
+| least lead of an early phase over its late phase, over every edge | at least 5 | 7.3293 | ns | ff_cold | 7.3293 | 25.719 | met on the schematic |
+| least non-overlap between the two phase families, over every edge | at least 5 | 7.6718 | ns | ff_cold | 7.6718 | 29.678 | met on the schematic |
+| highest phase-2 level while hold is set, from the edge that enters hold to the half period after its release | at most 0.2 | 0.010534 | V | ss_cold | 0.0010223 | 0.010534 | met on the schematic |
+| largest lead of an early phase over its late phase | at most 100 | 31.224 | ns | ss_hot | 9.4424 | 31.224 | met on the schematic |
+| largest non-overlap between the two phase families | at most 100 | 32.887 | ns | ss_cold | 8.3827 | 32.887 | met on the schematic |
+| highest level on an input-select line that must stay off while the references swap | at most 0.2 | 0.011304 | V | ff_cold | 0.0074573 | 0.011304 | met on the schematic |
+| shortest phase-2 pulse, which the settling budget needs whole | at least 4500 | 4935.7 | ns | ss_hot | 4935.7 | 4982.3 | met on the schematic |
+| first sample after buffer and hold modes, against charge balance on the held output | at least -5, at most 5 | 0.83404 | mV | ff_cold | 0.27058 | 0.83404 | met, op-amp extracted |
+| clock generator's average supply current over three periods of normal operation, which off-state leakage would raise | at most 1 | 0.24832 | uA | fs_hot | 0.1028 | 0.24832 | met on the schematic |
+| walk of the held output over 40 periods in hold and in buffer mode, with the SAR reconnecting from the far end of the output range every period | at most 1 | 0.145 | mV | ss_cold | 0.053 | 0.145 | met, op-amp extracted |
+| THD of the transistor filter's samples of a 1 kHz, 0.5 Vpp tone over two periods | at most -66 | -81.322 | dBc | ss_hot | -93.343 | -81.322 | met, op-amp extracted |
+| DC level of the tone's samples against the input's 0.9 V | at least -5, at most 5 | 0.91643 | mV | ss_hot | 0.82125 | 0.91643 | met, op-amp extracted |
+| end error of the rising step against charge balance, less that of the falling step | at least -0.25, at most 0.25 | -0.17296 | mV | ss_hot | -0.17296 | -0.025064 | met, op-amp extracted |
+
+`make crossings` ran each block's shortest bench at seven crossings of the ranges at commit 04f3395
+(`doc/crossings.md`). Every row holds there except the step-dependent end error, which reaches -0.70 to
+-0.81 mV at 85 C and 1.62 V with fast PMOS (ff and sf), and stays listed in `signoff/pending`.
 
 ## Use
 
