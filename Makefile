@@ -49,11 +49,11 @@ signoff: $(VENV)/done $(RTL_VVP) layout
 test: pytest signoff
 
 # held-output droop at the 85 C corners, both ends of the output range
-droop: $(RTL_VVP)
+droop: $(RTL_VVP) layout
 	signoff sim benches/crossings.toml droop --corner ss_hot,fs_hot,ff_hot --samples 0 --at level=0.65,1.15 -j 2
 
 # each block's shortest bench once at every crossing, recorded in doc/crossings.md
-crossings: $(VENV)/done $(RTL_VVP)
+crossings: $(VENV)/done $(RTL_VVP) layout
 	$(PYTHON) benches/crossings.py
 
 clean:
