@@ -159,6 +159,7 @@ def main():
     loss = model.ChargeLoss(measured["end_step_error_mv"] * 1e-3 / STEP)
     samples = model.tone_samples(opamp, TONE_AMPLITUDE, TONE_CYCLES, TONE_SAMPLES, gain_levels, loss)
     thd = model.harmonic_distortion(samples, TONE_CYCLES)
+    np.savetxt(folder / "model_tone.txt", samples, header="output samples of the model's tone, V")
     ideal = model.tone_samples(opamp, TONE_AMPLITUDE, TONE_CYCLES, TONE_SAMPLES, gain_levels)
     thd_without_loss = model.harmonic_distortion(ideal, TONE_CYCLES)
 

@@ -101,7 +101,10 @@ csar_kf sar_kf 0 10p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 run
+wrdata settle_wave.txt v(out_r) v(out_f)
 
 * final values at the end of phase 2
 meas tran end_rise_v find v(out_r) at=8.02u

@@ -7,9 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+# The settling-time equations need scipy, which the noise bench's post script does without.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design"))
-
-import settling  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -217,8 +216,10 @@ def settling_time(opamp, step, allowed_error, rising=True):
     slewing = (step - linear) / slew_rate
     if allowed_error >= linear:
         return slewing
+    from settling import settled_w
+
     alpha, xi, omega_n = opamp.closed_loop()
-    return slewing + settling.settled_w(alpha, xi, allowed_error / linear) / omega_n
+    return slewing + settled_w(alpha, xi, allowed_error / linear) / omega_n
 
 
 def static_error(opamp):
@@ -270,8 +271,10 @@ def settling_remainder(opamp, start, target, time, closed_loop):
     slewing = (abs(step) - linear) / slew_rate
     if slewing >= time:
         return math.copysign(abs(step) - slew_rate * time, step)
+    from settling import settling_error
+
     alpha, xi, omega_n = closed_loop
-    return math.copysign(linear, step) * float(settling.settling_error(omega_n * (time - slewing), alpha, xi))
+    return math.copysign(linear, step) * float(settling_error(omega_n * (time - slewing), alpha, xi))
 
 
 def tone_samples(opamp, amplitude, cycles, count, gain_levels=None, loss=ChargeLoss(), settle_first=256):
