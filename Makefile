@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL_VVP := build/rtl/mode_control.vvp
 
-.PHONY: all filter test pytest signoff sizing rtl layout layout-picture clean droop crossings
+.PHONY: all filter test pytest signoff sizing rtl layout layout-picture clean droop crossings flow
 
 all: filter
 
@@ -55,6 +55,10 @@ droop: $(RTL_VVP) layout
 # each block's shortest bench once at every crossing, recorded in doc/crossings.md
 crossings: $(VENV)/done $(RTL_VVP) layout
 	$(PYTHON) benches/crossings.py
+
+# controller through the stock ORFS flow on sky130hd, outputs in build/flow
+flow:
+	bash flow/run_flow.sh
 
 clean:
 	rm -rf build
