@@ -184,3 +184,49 @@ ranges, and with tones that no bench uses.
        LVT ones leaked 0.3 to 0.55 uA each when off. The current is now 0.10 to 0.26 uA at every corner and
        crossing. The README states the longest hold for a 1 mV change, 0.78 ms at ff 85 C 1.62 V.
      - clock_supply_current row, ``make droop``
+
+Review of the model, the noise estimate and the controller
+-----------------------------------------------------------
+
+The model, the noise bench and the controller's benches were checked against the plan's budgets and against
+the transistors at the five CI corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The noise budget counted stage 1 alone over the loop's bandwidth (90 uVrms). The .noise estimate of
+       the held output is 319 to 417 uVrms, because the inner Miller loop passes stage 2's sink, its bias
+       diode and the bias block to out up to about 5 MHz.
+     - Misses the noise stretch row (345 to 449 uVrms against 120)
+     - None yet. Filtering the bias lines below the loop's band takes tens of picofarads. Listed.
+     - noise bench at every corner, ``signoff/pending``
+   * - 20
+     - Cv carries the summing node's phase-1 noise away each period and brings it back the next, which the
+       budget did not count. It adds 0.62 times vg's phase-1 noise at the output.
+     - Noise estimate low
+     - Counted in the estimate from a phase-1 .noise of vg (``model/sc_filter.py``).
+     - noise bench
+   * - 21
+     - The model's slewing ends at a hard knee and omits slew recovery. With stage 3 starved it predicts
+       2.32 us where the transistors take 3.54 us at ss_cold.
+     - A slewing-limited op-amp escapes the model
+     - The model row fails such a design, as does the settling row. The model is used where settling is
+       mostly linear (within 7.4% at every CI corner).
+     - model_settling row, the starved_stage3 faults
+   * - 22
+     - The controller's outputs and the clock generator's re-timing flops share the rising clk edge. The
+       clock_edges bench moves the mode lines 2 to 3 ns after the edge, but the synthesised controller moves
+       them about 0.67 ns after it at the fast corner, and a flop that took a change 0.3 ns after the edge
+       would let a mode start one period early.
+     - Mode changes a period early
+     - The flow's constraints give the outputs a minimum output delay of -0.5 ns, which the flow meets with
+       0.166 ns of hold slack at the fast corner. The re-timing flops take no change later than 0.30 ns after
+       the edge at any CI corner.
+     - flow_hold_slack row, retime_hold row (at most 0.4 ns on a 100 ps vernier)

@@ -16,9 +16,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 # mode lines into the clock generator
 # Its flops re-time each line at the next rising clk edge, so the controller gets 9 us and 1 us is kept
 # for the line and their set-up.
-# The same edge must not catch a new value. Behind their own clock inverters, the earliest change that
-# they missed came 0.41 ns after clk rose at the pin (fs_hot, 0.34 ns at ss, in 0.1 ns steps of the
-# cg_hold scratch deck under signoff sim), so the outputs must not move before 0.5 ns.
+# The same edge must not take a new value. The retime_hold bench finds the latest change that it still
+# takes 0.12 to 0.30 ns after clk rises at the pin over the corners, so the outputs must not move earlier
+# than 0.5 ns.
 set outputs [get_ports {hold ref_en ref_sel mux_en}]
 set_output_delay -clock clk -max 1000 $outputs
 set_output_delay -clock clk -min -0.5 $outputs

@@ -163,3 +163,36 @@ Once every filter bench simulated the extracted op-amp, the two planted op-amp f
 which no longer set what was simulated, and the first CI run at commit 5ee6cd1 failed its faults check
 (stale_cc1 moved no row, and the Cc2 patch no longer applied after the wire loads left the netlist). Both
 faults now patch the netlist and the layout script together and rebuild the layout.
+
+## Model short of the transistors at the hot corners
+
+The model bench at commit 7530664 (`signoff sim` of model at the five CI corners) predicts the integrate step's
+settling within 0.4% (ff_cold) to 3.0% (ss_cold and tt) of the transistors, but 6.8% short at fs_hot and 7.4% short
+at ss_hot (1.84 us against 1.99 us). The model's last time constant agrees with the transistors' tail (235 ns
+against 240 ns at ss_hot), and the whole difference builds up in the first 0.3 us. There, C1's charge reaches
+vg through the slow S3, out first dips by about 15 mV, and the pair, at gm/ID near 7, takes the 0.22 V of
+vg's dip without fully switching, so it leaves the linear region gradually. The model has a step that arrives
+at once and a hard knee between slewing and linear settling. The row's limit is 15%, which every corner meets,
+and 5% is missed at the two hot corners. Adding S3's time constant would take a figure that the op-amp's
+parameters do not give, so the model stays as it is.
+
+## Model with a slewing-limited op-amp
+
+With stage 3's current source at a third of its width (the planted fault `tests/faults/starved_stage3.patch`),
+the rising output slews at 0.49 V/us at ss_cold instead of 1.23 V/us, and the transistors settle in 3.54 us.
+The model predicts 2.32 us, 34% short (27% at ss_hot). During a long slew the first two stages run into their
+rails and take time to recover, which the model's slewing omits. The settling row and the model row both catch
+the fault, and the model is only used where the op-amp settles mostly linearly.
+
+## Output noise over the stretch row
+
+The noise bench at commit 7530664 estimates 345 to 449 uVrms at the output over the CI corners (tt 417.5,
+fs_hot 448.9), against the stretch row's 120 uVrms. The kT/C part is the budgeted 44 to 54 uVrms, and Cv's
+phase-1 samples add 0.62 times the 169 to 216 uVrms of vg's noise. The held op-amp noise is 319 to 417 uVrms,
+where the budget had 90 uVrms. The budget counted only stage 1, integrated over the loop's bandwidth. A
+breakdown of the held noise at tt (`noise` with per-device output) gives the op-amp 56% of the power, most of
+it stage 2's sink and its bias diode (xmnb 13.6%, xm8 11.9%, xm5 7.7%), the stage-1 mirror 9.7% and the pair
+2%, and the bias block 40% (xmn1 alone 20.8%). Above the loop's crossover the inner Miller loop still passes
+stage 2's noise to out, so the output density stays near 150 nV/√Hz up to about 5 MHz. Filtering the bias lines
+at those frequencies takes tens of picofarads, and the row is a stretch row, so it is listed in
+`signoff/pending` and the design is unchanged.
