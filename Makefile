@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL_VVP := build/rtl/mode_control.vvp
 
-.PHONY: all filter test pytest signoff sizing rtl layout layout-picture clean droop crossings flow
+.PHONY: all filter test pytest signoff sizing rtl layout layout-picture clean droop crossings flow response datasheet-plots
 
 all: filter
 
@@ -55,6 +55,15 @@ droop: $(RTL_VVP) layout
 # each block's shortest bench once at every crossing, recorded in doc/crossings.md
 crossings: $(VENV)/done $(RTL_VVP) layout
 	$(PYTHON) benches/crossings.py
+
+# the tone's gain at typical from 1 kHz to a third of the sample rate, for the datasheet
+response: $(VENV)/done $(RTL_VVP) layout
+	signoff sim signoff/sc_filter.toml tone --corner tt --samples 0 -j 2 \
+		--at tone_hz=1000,2000,5000,10000,20000,25000,33333.333333333333
+
+# datasheet plots from a whole sign-off run and a response run, each named on its plots
+datasheet-plots: $(VENV)/done
+	$(PYTHON) doc/plot_datasheet.py "$(RUN)" "$(RUN_NAME)" --response "$(RESPONSE)" "$(RESPONSE_NAME)"
 
 # controller through the stock ORFS flow on sky130hd, outputs in build/flow
 flow:

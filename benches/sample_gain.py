@@ -169,6 +169,9 @@ def parse_arguments(argv):
                         help="tone periods in the window, 0 for every whole period from start to stop")
     arguments = parser.parse_args(argv)
 
+    # make response runs the tone deck at other frequencies through its tone_hz parameter
+    if arguments.mode == "tone" and arguments.frequency is None and os.environ.get("SIGNOFF_TONE_HZ"):
+        arguments.frequency = float(os.environ["SIGNOFF_TONE_HZ"])
     for name, value in MODES[arguments.mode].items():
         if getattr(arguments, name) is None:
             setattr(arguments, name, value)

@@ -1,4 +1,5 @@
 * Whole filter, 1 kHz tone, gain against the ideal filter
+.param tone_hz=1k
 .include ../ip/sc_filter.spice
 
 .model mode_control_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mode_control.vvp"]
@@ -10,7 +11,7 @@ vclk clk_s 0 pulse(0 {vdd} 5u 1n 1n 4.999u 10u)
 rclk clk_s clk 50
 
 * tone, 0.5 Vpp about 0.9 V, through the 1 kOhm source
-vvin vin_s 0 sin(0.9 0.25 1k)
+vvin vin_s 0 sin(0.9 0.25 {tone_hz})
 rvin vin_s vin 1k
 vrefl vrefl 0 0.65
 vrefh vrefh 0 1.15

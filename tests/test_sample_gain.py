@@ -119,6 +119,21 @@ def test_corner_of_ideal_filter(capsys, corner):
     assert figures["fc_khz"] == pytest.approx(9.957, abs=0.01)
 
 
+def test_tone_frequency_from_the_run(capsys, tmp_path, monkeypatch):
+    path = write_response(tmp_path / "tone5k.data", 5e3, 2.5e-3)
+    monkeypatch.setenv("SIGNOFF_TONE_HZ", "5000.0")
+    code, figures, _ = run(capsys, "tone", "--data", path)
+
+    assert code == 0
+    assert figures["gain"] == pytest.approx(sample_gain.ideal_gain(5e3, PERIOD), abs=2e-5)
+    assert figures["gain"] == pytest.approx(0.8914, abs=1e-3)
+    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=2e-3)
+
+    monkeypatch.setenv("SIGNOFF_TONE_HZ", "1000.0")
+    code, _, _ = run(capsys, "tone", "--data", path)
+    assert code == 1
+
+
 def test_half_amplitude(capsys, tmp_path):
     path = write_response(tmp_path / "half.data", 1e3, 2.5e-3, scale=0.5)
     code, figures, _ = run(capsys, "tone", "--data", path)
