@@ -3,7 +3,9 @@
 import argparse
 import csv
 import math
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -38,12 +40,6 @@ def transistor_samples(run, mode, corner):
     return readouts, sample_gain.sample(time, value, readouts)
 
 
-def tone_gain(run, mode, corner):
-    readouts, samples = transistor_samples(run, mode, corner)
-    amplitude, _, _ = sample_gain.fit_tone(readouts, samples, sample_gain.MODES[mode]["frequency"])
-    return amplitude / 0.25
-
-
 def settling_plot(run, name, path):
     figure, (step_axis, error_axis) = plt.subplots(1, 2, figsize=FIGURE_SIZE, constrained_layout=True)
     for corner in CORNERS:
@@ -64,18 +60,37 @@ def settling_plot(run, name, path):
     figure.savefig(path, dpi=100)
 
 
-def response_plot(run, name, path):
+def response_points(response):
+    """Tone frequency and gain of each run of `make response`, from its post-script log."""
+    points = []
+    for folder in sorted((response / "spec/tone").glob("tt_tone_hz_*")):
+        frequency = float(folder.name.removeprefix("tt_tone_hz_"))
+        gains = re.findall(r"^gain = (\S+)$", (folder / "post.log").read_text(), re.MULTILINE)
+        if len(gains) != 1:
+            raise SystemExit(f"{folder}: expected one gain line in post.log, found {len(gains)}")
+        points.append((frequency, float(gains[0])))
+    if len(points) < 3:
+        raise SystemExit(f"{response}: fewer than three tone frequencies")
+    return sorted(points)
+
+
+def response_plot(response, name, path):
+    points = response_points(response)
     frequency = np.geomspace(100.0, 50e3, 400)
     ideal = [20.0 * math.log10(sample_gain.ideal_gain(f, PERIOD)) for f in frequency]
-    figure, axis = plt.subplots(figsize=FIGURE_SIZE, constrained_layout=True)
-    axis.semilogx(frequency, ideal, color="black", linewidth=1, label="ideal, p = 12/22")
-    for corner in CORNERS:
-        axis.plot(1e3, 20.0 * math.log10(tone_gain(run, "tone", corner)), "o", markersize=4, label=f"{corner}, 1 kHz")
-    axis.plot(10e3, 20.0 * math.log10(tone_gain(run, "corner", "tt")), "s", color="black", markersize=4,
-              label="tt, 10 kHz")
-    axis.set(xlabel="frequency (Hz)", ylabel="gain (dB)", title="gain of the samples read at the end of phase 2")
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
+    figure, (gain_axis, error_axis) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True,
+                                                   constrained_layout=True, height_ratios=[2, 1])
+    gain_axis.semilogx(frequency, ideal, color="black", linewidth=1, label="ideal, p = 12/22")
+    gain_axis.semilogx([f for f, _ in points], [20.0 * math.log10(g) for _, g in points], "o", markersize=4,
+                       label="transistors, tt")
+    error_axis.semilogx([f for f, _ in points],
+                        [100.0 * (g / sample_gain.ideal_gain(f, PERIOD) - 1.0) for f, g in points], "o", markersize=4)
+    error_axis.axhline(0.0, color="black", linewidth=0.6)
+    gain_axis.set(ylabel="gain (dB)", title="gain of the samples read at the end of phase 2, 0.5 Vpp")
+    error_axis.set(xlabel="frequency (Hz)", ylabel="against ideal (%)")
+    for axis in (gain_axis, error_axis):
+        axis.grid(True, which="both", linewidth=0.3)
+    gain_axis.legend(fontsize=7)
     figure.suptitle(name, fontsize=8)
     figure.savefig(path, dpi=100)
 
@@ -109,15 +124,80 @@ def mismatch_plot(run, name, path):
     figure.savefig(path, dpi=100)
 
 
+# rows of the electrical table: row name, parameter, conditions
+TABLE = [
+    ("settling", "Settling to 0.05%, 0.5 V step", "10 pF, integrate phase"),
+    ("settling_mismatch", "Settling, 40 mismatch runs", "ss_hot"),
+    ("dc_gain", "Open-loop DC gain", "out 0.65 V to 1.15 V, least"),
+    ("phase_margin", "Phase margin", "unity gain, 10 pF"),
+    ("phase_margin_test_pin", "Phase margin with the test pin", "unity gain, 10 pF, 100 pF pin"),
+    ("offset", "Input offset, mean and 3 sigma", "ss_hot, 40 runs"),
+    ("bias_startup", "Bias start-up", "10 us supply ramp"),
+    ("corner_frequency", "Corner frequency", "from the 10 kHz tone's gain"),
+    ("tone_gain", "1 kHz gain against ideal", "0.5 Vpp"),
+    ("tone_thd", "THD of the 1 kHz tone", "0.5 Vpp, 200 samples"),
+    ("tone_dc_error", "Output DC level against input", "0.9 V input"),
+    ("buffer_error", "Test pin against out", "buffer mode, 100 pF"),
+    ("hold_walk", "Held output walk", "40 periods, SAR converting"),
+    ("sar_reconnect", "SAR reconnection kick", "from the far end of the range"),
+    ("power", "Supply power", "filtering"),
+    ("clock_supply_current", "Clock generator current", "normal operation"),
+    ("model_settling", "Model against transistors, settling", "same corner"),
+    ("thd", "THD from the model", "0.6 Vpp, 4096 samples"),
+    ("noise", "Output noise estimate", ".noise plus kT/C"),
+]
+
+
+def limits():
+    rows = {}
+    for path in ("signoff/sc_filter.limits.toml", "signoff/sc_filter.toml"):
+        with open(ROOT / path, "rb") as source:
+            for row in tomllib.load(source).get("spec", []):
+                rows[row["name"]] = row
+    return rows
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "max" in row:
+        return f"at most {row['max']:g}"
+    return f"at least {row['min']:g}"
+
+
+def electrical_table(run):
+    figures = values(run)
+    bounds = limits()
+    lines = ["| Parameter | Conditions | Least | Typical | Greatest | Unit | Limit |",
+             "|---|---|---|---|---|---|---|"]
+    for name, parameter, conditions in TABLE:
+        found = [row for row in figures if row["row"] == name]
+        if not found:
+            raise SystemExit(f"{run}: no values of row {name}")
+        numbers = [float(row["value"]) for row in found]
+        typical = [float(row["value"]) for row in found if row["where"] == "tt"]
+        typical_text = f"{typical[0]:.4g}" if typical else ""
+        unit = found[0]["unit"]
+        lines.append(f"| {parameter} | {conditions} | {min(numbers):.4g} | {typical_text} | {max(numbers):.4g} | "
+                     f"{unit} | {limit_text(bounds[name])} |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="build/signoff/sc_filter of the run")
-    parser.add_argument("name", help="the run's name, printed on every plot")
+    parser.add_argument("name", help="the run's name, printed on its plots")
+    parser.add_argument("--response", nargs=2, metavar=("RUN", "NAME"), required=True,
+                        help="build/signoff/sc_filter.sim.tone of a `make response` run, and its name")
     parser.add_argument("--spectrum-corner", default="ss_hot")
+    parser.add_argument("--table", action="store_true", help="print the electrical table as well")
     arguments = parser.parse_args()
 
+    if arguments.table:
+        print(electrical_table(arguments.run))
+
     settling_plot(arguments.run, arguments.name, ROOT / "doc/datasheet_settling.png")
-    response_plot(arguments.run, arguments.name, ROOT / "doc/datasheet_response.png")
+    response_plot(Path(arguments.response[0]), arguments.response[1], ROOT / "doc/datasheet_response.png")
     spectrum_plot(arguments.run, arguments.name, ROOT / "doc/datasheet_spectrum.png", arguments.spectrum_corner)
     mismatch_plot(arguments.run, arguments.name, ROOT / "doc/datasheet_mismatch.png")
 

@@ -76,6 +76,30 @@ every mode line changes only at a rising clk edge.
 | 10 | hold | held | open |
 | 11 | reference step | running on vrefl and vrefh, swapped every 16 clocks | open |
 
+## Model, noise and controller
+
+`model/sc_filter.py` is the filter's behavioural model. At each corner the model bench (`benches/model.py`)
+simulates three decks through the corner's netlists: the integrate phase's loop gain with Middlebrook's two
+injections at the op-amp's input (`benches/model/loop_gain.sp`), a slew step of the op-amp in unity gain with
+the phase-2 loads (`benches/model/slew.sp`), and the settle bench's own step. From them it extracts the op-amp's
+DC gain, GBW, non-dominant pole pair and damping with the filter's load, the feedback factor, both slew rates
+and the offset. The model then predicts the step's settling by slewing and the third-order closed loop of the
+settling-time equations, and the THD of a 0.6 Vpp tone over 4096 samples from the finite gain over the output
+range and each period's slewing and incomplete settling. The summing node's remaining charge loss, which the
+op-amp's parameters cannot show, is taken from the transistors' step as one more extracted figure.
+
+The noise bench (`benches/noise.sp`) runs .noise on the filter held in phase 2 (at out) and in phase 1 (at vg,
+which Cv samples), and `benches/noise_total.py` adds the kT/C of C1 and C3 sampled twice a period. The figure is
+an estimate, because ngspice has no periodic noise analysis. The same deck checks that the kit's res_high_po
+makes thermal noise, since a noiseless resistor model would go unseen.
+
+The controller's self-checking Icarus bench and its reset test are in `benches/logic/`, run by
+`benches/logic.sh`. `flow/run_flow.sh` takes the same SystemVerilog through the stock OpenROAD-flow-scripts
+flow on `sky130_fd_sc_hd` (Yosys with read_slang, the slow and fast corners with a 5% derate) and prints its
+violations and worst slacks. The flow's own `make lvs` fails as installed and is not used. Its outputs may move
+0.5 ns after clk at the earliest (`flow/mode_control/constraint.sdc`), because the clock generator's re-timing
+flops take a change up to 0.30 ns after the edge (retime_hold row).
+
 ## Results
 
 The table below is `build/signoff/sc_filter/spec/table.md` from the CI run (`.ci/run` on a clean clone, 449 s)
@@ -145,14 +169,18 @@ drawn op-amp core (DRC in KLayout and Magic, LVS in netgen, the C-only extractio
 limit. The sign-off command `signoff` is a required tool. Only a run whose
 last line is SIGNOFF PASS is signed off. Rows that are not met yet stand in `signoff/pending`, which `.ci/run`
 prints. `make sizing` prints the op-amp's sizing from the settling-time solver. `make layout` draws the op-amp
-core into `build/layout/opamp.gds`, and `make layout-picture` writes `doc/opamp_layout.png` from it. Two longer
-runs stay outside CI and record their results: `make crossings` writes `doc/crossings.md`, and `make droop`
-measures how fast a held output droops at 85 C.
+core into `build/layout/opamp.gds`, and `make layout-picture` writes `doc/opamp_layout.png` from it. `make flow`
+runs the controller's flow alone. Longer runs stay outside CI and record their results: `make crossings`
+writes `doc/crossings.md`, `make droop` measures how fast a held output droops at 85 C, and `make response`
+runs the tone at seven frequencies at typical. `make datasheet-plots` draws the datasheet's plots from a
+whole sign-off run and a response run (`RUN`, `RUN_NAME`, `RESPONSE` and `RESPONSE_NAME`), and names each run
+on its plots.
 
 Required tools: `signoff`, ngspice 45 with the d_cosim code model and Icarus Verilog 13 (ivlng), the SKY130 PDK
-under `PDK_ROOT`, KLayout, Magic and Netgen, a Python with the klayout module named by `PYTHON_EXE`, GNU make,
-patch and Python 3.11 with venv. The Makefile installs numpy, scipy and pytest into
-`build/venv`.
+under `PDK_ROOT`, KLayout, Magic and Netgen, a Python with the klayout module named by `PYTHON_EXE`,
+OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys (read_slang built in), GNU make, patch and
+Python 3.11 with venv. The Makefile installs numpy, scipy, pytest and matplotlib into `build/venv` and puts it
+first on the path, so the benches' Python scripts run there.
 
 ## Layout of the repository
 
@@ -161,8 +189,10 @@ patch and Python 3.11 with venv. The Makefile installs numpy, scipy and pytest i
 | `ip/` | one SPICE subcircuit a block, and the top level `sc_filter.spice` |
 | `layout/` | the klayout.db script that draws the op-amp core, and the one that pictures it |
 | `rtl/` | the mode controller |
-| `benches/` | ngspice decks, `sample_gain.py`, which fits the tone benches' samples, and `crossings.py` with its configuration |
+| `benches/` | ngspice decks, `sample_gain.py`, which fits the tone benches' samples, `crossings.py` with its configuration, the model bench and its decks, the noise bench, and the controller's Icarus benches |
+| `model/` | the filter's behavioural model |
+| `flow/` | the controller's flow script, its ORFS configuration and constraints, and its report reader |
 | `design/` | the settling-time solver and the op-amp sizing table it generates |
 | `signoff/` | the two sign-off configurations, the locked rows and the pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the log of design failures, the crossings record and the layout picture |
+| `doc/` | the datasheet with its plots and their script, the design review, the log of design failures, the crossings record and the layout picture |
