@@ -98,19 +98,24 @@ The controller's self-checking Icarus bench and its reset test are in `benches/l
 flow on `sky130_fd_sc_hd` (Yosys with read_slang, the slow and fast corners with a 5% derate) and prints its
 violations and worst slacks. The flow's own `make lvs` fails as installed and is not used. Its outputs may move
 0.5 ns after clk at the earliest (`flow/mode_control/constraint.sdc`), because the clock generator's re-timing
-flops take a change up to 0.30 ns after the edge (retime_hold row).
+flops take a change up to 0.30 ns after the edge (retime_hold row). At the seven crossings of the ranges the
+window is 0.13 to 0.29 ns (`signoff sim benches/crossings.toml retime_hold` at commit 546ba38).
 
 ## Results
 
-The table below is `build/signoff/sc_filter/spec/table.md` from the CI run (`.ci/run` on a clean clone, 449 s)
-of commit 3677da8, with its Status column reworded to say what was simulated. Every bench of the filter
-simulates the C-only extraction of the drawn op-amp core, and the other blocks as schematics with estimated
-wire loads. Signoff's own status reads "on the schematic" for all of them, because the configuration mixes the
-two. The clock generator's rows involve no op-amp. The op-amp alone is signed off in `signoff/opamp.toml`, with
-zero DRC errors in KLayout and Magic, an LVS match and an extracted phase margin of 66.4 degrees at worst
-(fs_hot), which ended SIGNOFF PASS in the same run. The core takes 9,414 um² and its extraction adds 716 fF of
-wiring capacitance (`doc/opamp_layout.png`, drawn by `layout/opamp.py`). Rows marked not measured have no bench yet and stand in
-`signoff/pending`.
+The table below is `build/signoff/sc_filter/spec/table.md` from the CI run (`.ci/run` on a clean clone with an
+empty HOME, 631 s) of commit 546ba38, with its Status column reworded to say what was simulated. Every bench
+of the filter simulates the C-only extraction of the drawn op-amp core, and the other blocks as schematics with
+estimated wire loads. Signoff's own status reads "on the schematic" for all of them, because the configuration
+mixes the two. The clock generator's rows involve no op-amp, the controller's rows come from Icarus and the
+stock flow, and the model's rows compare the model with the extracted op-amp at the same corner. The op-amp
+alone is signed off in `signoff/opamp.toml`, with zero DRC errors in KLayout and Magic, an LVS match and an
+extracted phase margin of 66.4 degrees at worst (fs_hot). Both configurations ended SIGNOFF PASS in that run,
+and all six fault entries were caught. They plant five faults: three in the op-amp's circuit (the starved stage
+3, which moves the model's slew rate, is judged on both the settling and the model rows), one in its layout and
+one in the controller. The core takes 9,414 um² and its extraction adds 716 fF of
+wiring capacitance (`doc/opamp_layout.png`, drawn by `layout/opamp.py`). The noise estimate is a stretch row
+and stays listed in `signoff/pending` with its figures. `doc/datasheet.md` gives the same results for users.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -126,14 +131,14 @@ wiring capacitance (`doc/opamp_layout.png`, drawn by `layout/opamp.py`). Rows ma
 | settled test-pin voltage against the output node in buffer mode | at least -1, at most 1 | 0.352 | mV | ff_cold | 0.235 | 0.352 | met, op-amp extracted |
 | supply power while filtering | at most 220 | 125.01 | uW | tt | 125.01 | 125.01 | met, op-amp extracted |
 | checks failed while the whole filter is loaded serially with each of its four modes | at most 0 | 0 |  | tt | 0 | 0 | met, op-amp extracted |
-| model's settling time against the transistors' at the same corner | at least -15, at most 15 |  | % |  |  |  | not measured |
-| THD of 0.6 Vpp at 1 kHz over 4096 samples, from the model | at most -66 |  | dBc |  |  |  | not measured (stretch) |
-| integrated output noise, estimated from .noise plus kT/C | at most 120 |  | uV |  |  |  | not measured (stretch) |
-| failed checks of the controller's self-checking bench in Icarus | at most 0 |  |  |  |  |  | not measured |
-| controller outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| routing, DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| model's settling time against the transistors' at the same corner | at least -15, at most 15 | -7.3785 | % | ss_hot | -7.3785 | 0.35629 | met, op-amp extracted |
+| THD of 0.6 Vpp at 1 kHz over 4096 samples, from the model | at most -66 | -102.66 | dBc | ss_hot | -117.11 | -102.66 | met, op-amp extracted (stretch) |
+| integrated output noise, estimated from .noise plus kT/C | at most 120 | 448.91 | uV | fs_hot | 344.72 | 448.91 | missed, op-amp extracted (stretch) |
+| failed checks of the controller's self-checking bench in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
+| controller outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
+| routing, DRC and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met, stock flow |
+| worst setup slack over the slow and fast corners | at least 0 | 4999.4 | ns | tt | 4999.4 | 4999.4 | met, stock flow |
+| worst hold slack over the slow and fast corners | at least 0 | 0.166 | ns | tt | 0.166 | 0.166 | met, stock flow |
 | change of the held output when the SAR reconnects its 10 pF in phase 1 from the far end of the output range | at most 1 | 0.006 | mV | ss_hot | 0 | 0.006 | met, op-amp extracted |
 | peak-to-peak output 6 us after a 10 mV unity-gain step with 10 pF, which an oscillating inner loop fails | at most 1 | 8.3979e-07 | mV | ff_cold | 6.9564e-09 | 8.3979e-07 | met, op-amp extracted |
 | the same step with the test-pin network attached | at most 1 | 9.5831e-06 | mV | ss_hot | 5.4018e-06 | 9.5831e-06 | met, op-amp extracted |
@@ -150,6 +155,8 @@ wiring capacitance (`doc/opamp_layout.png`, drawn by `layout/opamp.py`). Rows ma
 | THD of the transistor filter's samples of a 1 kHz, 0.5 Vpp tone over two periods | at most -66 | -81.322 | dBc | ss_hot | -93.343 | -81.322 | met, op-amp extracted |
 | DC level of the tone's samples against the input's 0.9 V | at least -5, at most 5 | 0.91643 | mV | ss_hot | 0.82125 | 0.91643 | met, op-amp extracted |
 | end error of the rising step against charge balance, less that of the falling step | at least -0.25, at most 0.25 | -0.17296 | mV | ss_hot | -0.17296 | -0.025064 | met, op-amp extracted |
+| thermal noise density of a lone res_high_po against sqrt(4kTR), which a noiseless resistor model fails | at least 0.8, at most 1.25 | 1 |  | tt | 1 | 1 | met, kit resistor alone |
+| latest hold-line change after a rising clk edge that the clock generator still takes at that edge, on a 100 ps vernier, which the controller's minimum output delay of 0.5 ns must clear | at most 0.4 | 0.295 | ns | ss_cold | 0.1223 | 0.295 | met on the schematic |
 
 `make crossings` ran each block's shortest bench at seven crossings of the ranges at commit 04f3395
 (`doc/crossings.md`). Every row holds there except the step-dependent end error, which reaches -0.70 to
