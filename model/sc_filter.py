@@ -18,7 +18,6 @@ C1 = 10 * UNIT_CAP
 C2 = 12 * UNIT_CAP
 C3 = 10 * UNIT_CAP
 CV = 12 * UNIT_CAP
-SAMPLE_RATE = 100e3
 
 
 class ModelError(Exception):
@@ -112,10 +111,6 @@ class OpAmp:
         """beta omega_gbw in rad/s."""
         return 2.0 * math.pi * self.gbw * self.beta
 
-    @property
-    def loop_dc_gain(self):
-        return self.beta * self.dc_gain
-
     def closed_loop(self):
         """Poles of 1 + T(s) = 0, as (alpha, xi, omega_n) of (s + alpha xi omega_n)(s^2 + 2 xi omega_n s + omega_n^2)."""
         cubic = [1.0 / self.omega0**2, 2.0 * self.xi0 / self.omega0, 1.0, self.loop_bandwidth]
@@ -207,24 +202,24 @@ def linear_range(opamp, slew_rate):
     return slew_rate / opamp.loop_bandwidth
 
 
+def slew_then_linear(opamp, step, rising):
+    """Slew rate, the part of a step of this size left to linear settling, and the slewing time."""
+    slew_rate = opamp.slew_rise if rising else opamp.slew_fall
+    linear = min(step, linear_range(opamp, slew_rate))
+    return slew_rate, linear, (step - linear) / slew_rate
+
+
 def settling_time(opamp, step, allowed_error, rising=True):
     """Time from the start of the step until the output stays within allowed_error volts."""
     if step <= 0.0 or allowed_error <= 0.0:
         raise ModelError("step and allowed error must be positive volts")
-    slew_rate = opamp.slew_rise if rising else opamp.slew_fall
-    linear = min(step, linear_range(opamp, slew_rate))
-    slewing = (step - linear) / slew_rate
+    _, linear, slewing = slew_then_linear(opamp, step, rising)
     if allowed_error >= linear:
         return slewing
     from settling import settled_w
 
     alpha, xi, omega_n = opamp.closed_loop()
     return slewing + settled_w(alpha, xi, allowed_error / linear) / omega_n
-
-
-def static_error(opamp):
-    """Relative shortfall of a settled step for finite loop gain."""
-    return 1.0 / (1.0 + opamp.loop_dc_gain)
 
 
 # Tone distortion
@@ -255,10 +250,9 @@ class ChargeLoss:
         return self.per_volt * max(change, 0.0)
 
 
-def gain_at(levels, gains, output):
-    """Open-loop DC gain at an output level, quadratic through the measured levels."""
-    coefficients = np.polyfit(levels, gains, min(2, len(levels) - 1))
-    return float(np.polyval(coefficients, output))
+def gain_curve(levels, gains):
+    """Open-loop DC gain against output level, quadratic through the measured levels."""
+    return np.poly1d(np.polyfit(levels, gains, min(2, len(levels) - 1)))
 
 
 def settling_remainder(opamp, start, target, time, closed_loop):
@@ -266,9 +260,7 @@ def settling_remainder(opamp, start, target, time, closed_loop):
     step = target - start
     if step == 0.0:
         return 0.0
-    slew_rate = opamp.slew_rise if step > 0.0 else opamp.slew_fall
-    linear = min(abs(step), linear_range(opamp, slew_rate))
-    slewing = (abs(step) - linear) / slew_rate
+    slew_rate, linear, slewing = slew_then_linear(opamp, abs(step), step > 0.0)
     if slewing >= time:
         return math.copysign(abs(step) - slew_rate * time, step)
     from settling import settling_error
@@ -281,7 +273,7 @@ def tone_samples(opamp, amplitude, cycles, count, gain_levels=None, loss=ChargeL
     """Output samples of a coherent tone of cycles periods in count samples, after settle_first samples."""
     if count < 16 or not 0 < cycles < count // 2:
         raise ModelError(f"{cycles} cycles in {count} samples is not a usable coherent record")
-    levels, gains = gain_levels if gain_levels else ([INPUT_LEVEL], [opamp.dc_gain])
+    gain = gain_curve(*(gain_levels if gain_levels else ([INPUT_LEVEL], [opamp.dc_gain])))
     closed_loop = opamp.closed_loop()
     kick_share = C3 / (C3 + SAR_CAP + OUT_PARASITIC)
 
@@ -290,7 +282,7 @@ def tone_samples(opamp, amplitude, cycles, count, gain_levels=None, loss=ChargeL
     for index in range(-settle_first, count):
         sample = INPUT_LEVEL + amplitude * math.sin(2.0 * math.pi * cycles * index / count)
         balanced = (C2 * output + C1 * sample) / (C2 + C3)
-        loop_gain = opamp.beta * gain_at(levels, gains, balanced)
+        loop_gain = opamp.beta * float(gain(balanced))
         target = balanced / (1.0 + 1.0 / loop_gain) + loss(balanced - output)
         start = output - kick_share * output
         output = target - settling_remainder(opamp, start, target, PHASE2_TIME, closed_loop)
