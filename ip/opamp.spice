@@ -4,11 +4,11 @@
 
 * bias input and mirrors
 xmpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 5 uA reference, wide so that the tail and xm10 keep 50 mV over vdsat at 1.62 V
-xmpn nbias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2.5 uA feed for the nmos bias diode
+xmpn nbias pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2.5 uA feed for the nmos bias diode
 xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ nmos reference for the stage-2 sink
 
 * stage 1 tail
-xmtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.8 l=2 as=6.03 ad=6.03 ps=42.18 pd=42.18 $ 13 uA, 9 uA at ss_cold for the mirror-pole floor
+xmtail tail pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.8 l=2 as=6.03 ad=6.03 ps=42.18 pd=42.18 $ 13 uA, 9 uA at ss_cold for the mirror-pole floor
 
 * stage 1 pair, common-centroid quad ABBA
 * Regular-threshold devices: their source sits 1.3 V to 1.45 V above the 0 V gates, which keeps the pair
@@ -29,11 +29,25 @@ xm4 n1 nm vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 as=5.8 ad=5.8 ps=40.58 pd
 xm5 n2d n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=8 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ 0.45 of the load, 2.9 uA and no systematic offset
 xm6 n2d n2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ pmos mirror diode
 xm7 n2 n2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror output
-xm8 n2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.32 l=2 as=0.67 ad=0.67 ps=5.22 pd=5.22 $ 2.9 uA sink, 2 uA at ss_cold for the slew floor
+xm8 n2 nbias_f vss vss sky130_fd_pr__nfet_01v8 w=2.32 l=2 as=0.67 ad=0.67 ps=5.22 pd=5.22 $ 2.9 uA sink, 2 uA at ss_cold for the slew floor
+
+* bias line filters
+* The gates of xm8, xmpn, xmtail and xm10 draw no current, so a poly resistor into a MOS capacitor takes
+* the bias block's noise and the nbias diode's off them above a few hundred kilohertz, where the loop no
+* longer suppresses it. Larger filters (4 Mohm into 4 pF) gained under 2% of held noise and needed a start-up
+* bypass, so these are kept fast enough to follow the bias as it starts.
+xrf1 nbias nbias_f vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
+xcf1 vss nbias_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 4 pF in four, tau 0.8 us
+xcf2 vss nbias_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xcf3 vss nbias_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xcf4 vss nbias_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xrp1 ibias pbias_f vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
+xcp1 vdd pbias_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 2 pF to vdd, the sources' rail, tau 0.4 us
+xcp2 vdd pbias_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * stage 3
 xm9 out n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ driver, gm3 well above the 245 uS needed
-xm10 out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=2 as=20.88 ad=20.88 ps=144.58 pd=144.58 $ 45 uA, 31.5 uA at ss_cold, 1.24 times the slew need with Cc1 4.5 pF
+xm10 out pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=2 as=20.88 ad=20.88 ps=144.58 pd=144.58 $ 45 uA, 31.5 uA at ss_cold, 1.24 times the slew need with Cc1 4.5 pF
 
 * Miller capacitors, bottom plates on out
 xcc1 n1 out sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4 $ Cc1 4.5 pF, the large pair's gm1 over the solver's GBW
