@@ -5,8 +5,10 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL_VVP := build/rtl/mode_control.vvp
+CORNER ?= tt
+NOISE_SPLIT := build/noise_split/$(CORNER)
 
-.PHONY: all filter test pytest signoff sizing rtl layout layout-picture clean droop crossings flow response datasheet-plots
+.PHONY: all filter test pytest signoff sizing rtl layout layout-picture clean droop crossings flow response datasheet-plots noise-split
 
 all: filter
 
@@ -60,6 +62,13 @@ crossings: $(VENV)/done $(RTL_VVP) layout
 response: $(VENV)/done $(RTL_VVP) layout
 	signoff sim signoff/sc_filter.toml tone --corner tt --samples 0 -j 2 \
 		--at tone_hz=1000,2000,5000,10000,20000,25000,33333.333333333333
+
+# shares of the noise bench's held and phase-1 noise by block, section and device, at one corner
+noise-split: $(VENV)/done layout
+	signoff sim benches/crossings.toml noise --corner $(CORNER) --samples 0 --out $(NOISE_SPLIT)/noise
+	signoff sim benches/crossings.toml noise_split --corner $(CORNER) --samples 0 --out $(NOISE_SPLIT)/split
+	$(PYTHON) benches/noise_split.py $(NOISE_SPLIT)/split/spec/noise_split/$(CORNER) \
+		$(NOISE_SPLIT)/noise/spec/noise/$(CORNER)/run.log
 
 # datasheet plots from a whole sign-off run and a response run, each named on its plots
 datasheet-plots: $(VENV)/done
