@@ -5,10 +5,10 @@
 * bias input and mirrors
 xmpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 5 uA reference, wide so that the tail and xm10 keep 50 mV over vdsat at 1.62 V
 xmpn nbias pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2.5 uA feed for the nmos bias diode
-xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ nmos reference for the stage-2 sink
+xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long like xm8, so the sink's mirror runs at low gm/ID
 
 * stage 1 tail
-xmtail tail pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.8 l=2 as=6.03 ad=6.03 ps=42.18 pd=42.18 $ 13 uA, 9 uA at ss_cold for the mirror-pole floor
+xmtail tail pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.8 l=2 as=6.032 ad=6.032 ps=42.18 pd=42.18 $ 13 uA, 9 uA at ss_cold for the mirror-pole floor
 
 * stage 1 pair, common-centroid quad ABBA
 * Regular-threshold devices: their source sits 1.3 V to 1.45 V above the 0 V gates, which keeps the pair
@@ -26,10 +26,12 @@ xm3 nm nm vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 as=5.8 ad=5.8 ps=40.58 pd
 xm4 n1 nm vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ mirror output
 
 * stage 2, non-inverting
-xm5 n2d n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=8 as=2.61 ad=2.61 ps=18.58 pd=18.58 $ 0.45 of the load, 2.9 uA and no systematic offset
-xm6 n2d n2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ pmos mirror diode
-xm7 n2 n2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror output
-xm8 n2 nbias_f vss vss sky130_fd_pr__nfet_01v8 w=2.32 l=2 as=0.67 ad=0.67 ps=5.22 pd=5.22 $ 2.9 uA sink, 2 uA at ss_cold for the slew floor
+* Stage 2 is three times the solver's size with Cc2, which keeps gm2/Cc2 and the pole pair's frequency and
+* cuts its held noise by three. Stage 3's gm3 stays far above the (k - 1) gm2 that the damping then needs.
+xm5 n2d n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=27 l=8 as=7.83 ad=7.83 ps=54.58 pd=54.58 $ the load's current density, 9 uA, and no systematic offset
+xm6 n2d n2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ long and strongly inverted, so the mirror adds little to gm2's noise
+xm7 n2 n2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ mirror output
+xm8 n2 nbias_f vss vss sky130_fd_pr__nfet_01v8 w=3.48 l=4 as=1.0092 ad=1.0092 ps=7.54 pd=7.54 $ 9 uA sink at low gm/ID, 0.15 V over vdsat at fs_hot
 
 * bias line filters
 * The gates of xm8, xmpn, xmtail and xm10 draw no current, so a poly resistor into a MOS capacitor takes
@@ -51,6 +53,6 @@ xm10 out pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=2 as=20.88 ad=20.88 
 
 * Miller capacitors, bottom plates on out
 xcc1 n1 out sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4 $ Cc1 4.5 pF, the large pair's gm1 over the solver's GBW
-xcc2 n2 out sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ Cc2 1 pF from the solver
+xcc2 n2 out sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ Cc2 3 pF, three times the solver's with gm2, for noise
 
 .ends
