@@ -8,22 +8,22 @@ xmpn nbias pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 p
 xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long like xm8, so the sink's mirror runs at low gm/ID
 
 * stage 1 tail
-xmtail tail pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.8 l=2 as=6.032 ad=6.032 ps=42.18 pd=42.18 $ 13 uA, 9 uA at ss_cold for the mirror-pole floor
+xmtail tail pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=31.2 l=2 as=9.048 ad=9.048 ps=62.98 pd=62.98 $ 19.5 uA, 1.5 times the mirror-pole floor with Cc1, for noise
 
 * stage 1 pair, common-centroid quad ABBA
 * Regular-threshold devices: their source sits 1.3 V to 1.45 V above the 0 V gates, which keeps the pair
 * saturated over the LVT mirror load at fs and ff, 85 C, where an LVT pair fell into triode and the gain
 * dropped under 80 dB.
-* The pair is twice the solver's area to bring offset sigma under 2 mV, so its gm1 is higher and Cc1 grows
-* from 3 pF to 4.5 pF to hold the GBW.
-xm1a n1 inp tail vdd sky130_fd_pr__pfet_01v8 w=8 l=10 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ A, 160 um2 a side for offset
-xm2a nm inn tail vdd sky130_fd_pr__pfet_01v8 w=8 l=10 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ B
-xm2b nm inn tail vdd sky130_fd_pr__pfet_01v8 w=8 l=10 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ B
-xm1b n1 inp tail vdd sky130_fd_pr__pfet_01v8 w=8 l=10 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ A
+* Stage 1 runs at 1.5 times the current that offset and the mirror pole set, with gm1 and Cc1 raised together
+* so that the GBW stays and its held noise falls by 1.5.
+xm1a n1 inp tail vdd sky130_fd_pr__pfet_01v8 w=12 l=10 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ A, 240 um2 a side
+xm2a nm inn tail vdd sky130_fd_pr__pfet_01v8 w=12 l=10 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ B
+xm2b nm inn tail vdd sky130_fd_pr__pfet_01v8 w=12 l=10 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ B
+xm1b n1 inp tail vdd sky130_fd_pr__pfet_01v8 w=12 l=10 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ A
 
 * stage 1 mirror load
-xm3 nm nm vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ lvt keeps n1 low, 160 um2 for offset
-xm4 n1 nm vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ mirror output
+xm3 nm nm vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=8 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ lvt keeps n1 low, 240 um2
+xm4 n1 nm vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=8 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ mirror output
 
 * stage 2, non-inverting
 * Stage 2 is three times the solver's size with Cc2, which keeps gm2/Cc2 and the pole pair's frequency and
@@ -43,16 +43,19 @@ xcf1 vss nbias_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.5
 xcf2 vss nbias_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xcf3 vss nbias_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xcf4 vss nbias_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xrp1 ibias pbias_f vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
-xcp1 vdd pbias_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 2 pF to vdd, the sources' rail, tau 0.4 us
+xrp1 ibias pf1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 400 kohm in two
+xrp2 pf1 pbias_f vss sky130_fd_pr__res_high_po w=0.35 l=200
+xcp1 vdd pbias_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 4 pF to vdd, the sources' rail, tau 1.6 us
 xcp2 vdd pbias_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xcp3 vdd pbias_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xcp4 vdd pbias_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * stage 3
 xm9 out n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ driver, gm3 well above the 245 uS needed
-xm10 out pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=2 as=20.88 ad=20.88 ps=144.58 pd=144.58 $ 45 uA, 31.5 uA at ss_cold, 1.24 times the slew need with Cc1 4.5 pF
+xm10 out pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=2 as=26.1 ad=26.1 ps=180.58 pd=180.58 $ 56 uA, 39 uA at ss_cold for the slew floor with both Miller capacitors
 
 * Miller capacitors, bottom plates on out
-xcc1 n1 out sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4 $ Cc1 4.5 pF, the large pair's gm1 over the solver's GBW
+xcc1 n1 out sky130_fd_pr__cap_mim_m3_1 w=58.1 l=58.1 $ Cc1 6.75 pF, gm1 over the solver's GBW
 xcc2 n2 out sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ Cc2 3 pF, three times the solver's with gm2, for noise
 
 .ends
