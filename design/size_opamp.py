@@ -38,6 +38,14 @@ MIRROR_GM_ID = 20.0
 MIRROR_NODE = 2.5e-12
 MIRROR_POLE_RATIO = 5.0
 
+# As built
+# The pair and its loads have twice the solver's area for offset, which raises gm1, so Cc1 follows it. Stage 1
+# and stage 2 are then scaled with their Miller capacitors for noise, which keeps the GBW and omega0 and cuts
+# each stage's held noise power by its factor. Stage 3 carries the slew floor of the larger capacitors.
+OFFSET_SCALE_STAGE1 = 1.5
+NOISE_SCALE_STAGE1 = 1.5
+NOISE_SCALE_STAGE2 = 3.0
+
 # Search grid
 CC1_GRID = np.round(np.arange(CC1_MIN * 1e12, 6.0 + 1e-9, 0.1), 1) * 1e-12
 CC2_GRID = np.round(np.arange(CC2_MIN * 1e12, 3.0 + 1e-9, 0.1), 1) * 1e-12
@@ -120,8 +128,25 @@ def solve():
     return design, gbw, amplifier, stages, total, unity_crossover
 
 
+def built(amplifier, stages):
+    """The as-built gm, Miller capacitors and stage currents at the slowest corner."""
+    pair, second, third = stages
+    stage1 = OFFSET_SCALE_STAGE1 * NOISE_SCALE_STAGE1
+    cc1 = stage1 * amplifier.cc1
+    cc2 = NOISE_SCALE_STAGE2 * amplifier.cc2
+    scaled = NmcAmplifier(stage1 * amplifier.gm1, NOISE_SCALE_STAGE2 * amplifier.gm2, amplifier.gm3,
+                          cc1, cc2, amplifier.load)
+    currents = {
+        "input pair": NOISE_SCALE_STAGE1 * pair.current,
+        "stage 2": NOISE_SCALE_STAGE2 * second.current,
+        "stage 3": max(third.current, SLEW_MARGIN * SLEW_RATE * (LOAD_FILTER + cc1 + cc2)),
+    }
+    return scaled, currents
+
+
 def render():
     design, gbw, amplifier, stages, total, unity_crossover = solve()
+    scaled, currents = built(amplifier, stages)
     unity = amplifier.with_load(LOAD_UNITY)
     pair = stages[0]
     mirror_pole = MIRROR_GM_ID * pair.branch_current / (2.0 * math.pi * MIRROR_NODE)
@@ -186,6 +211,27 @@ def render():
             f"| {stage.current * 1e6:.2f} uA | {stage.gm_id:.1f} | {stage.binding} |")
     lines += [
         f"| total | | | | | | {total * 1e6:.2f} uA | | |",
+        "",
+        "## As built",
+        "",
+        "The pair and its loads have twice the solver's area for offset at the same current, so gm1 and Cc1 "
+        f"rise by {OFFSET_SCALE_STAGE1:g}. For noise, stage 1 is then scaled by {NOISE_SCALE_STAGE1:g} and stage 2 by "
+        f"{NOISE_SCALE_STAGE2:g}, each with its Miller capacitor, which keeps the GBW and omega0. Stage 3 takes the "
+        "slew floor of the larger capacitors, from which the built xm10 falls short by 5% at ss_cold (1.24 times "
+        "the slew rate instead of 1.3).",
+        "",
+        "| Quantity | Solver | As built |",
+        "|---|---|---|",
+        f"| Cc1 | {amplifier.cc1 * 1e12:.2f} pF | {scaled.cc1 * 1e12:.2f} pF |",
+        f"| Cc2 | {amplifier.cc2 * 1e12:.2f} pF | {scaled.cc2 * 1e12:.2f} pF |",
+        f"| gm1 | {amplifier.gm1 * 1e6:.1f} uS | {scaled.gm1 * 1e6:.1f} uS |",
+        f"| gm2 | {amplifier.gm2 * 1e6:.1f} uS | {scaled.gm2 * 1e6:.1f} uS |",
+        f"| GBW | {amplifier.gbw * 1e-6:.3f} MHz | {scaled.gbw * 1e-6:.3f} MHz |",
+        f"| omega0 / 2 pi | {amplifier.omega0 / (2e6 * math.pi):.3f} MHz | {scaled.omega0 / (2e6 * math.pi):.3f} MHz |",
+        f"| input pair current | {pair.current * 1e6:.2f} uA | {currents['input pair'] * 1e6:.2f} uA |",
+        f"| stage 2 current | {stages[1].current * 1e6:.2f} uA | {currents['stage 2'] * 1e6:.2f} uA |",
+        f"| stage 3 current | {stages[2].current * 1e6:.2f} uA | {currents['stage 3'] * 1e6:.2f} uA |",
+        f"| total | {total * 1e6:.2f} uA | {sum(currents.values()) * 1e6:.2f} uA |",
         "",
         "## Assumptions",
         "",

@@ -52,7 +52,7 @@ xcp4 vdd pbias_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.5
 
 * stage 3
 xm9 out n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ driver, gm3 well above the 245 uS needed
-xm10 out pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=2 as=26.1 ad=26.1 ps=180.58 pd=180.58 $ 56 uA, 39 uA at ss_cold for the slew floor with both Miller capacitors
+xm10 out pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=2 as=26.1 ad=26.1 ps=180.58 pd=180.58 $ 56 uA, 39 uA at ss_cold, 1.24 times the slew need with both Miller capacitors
 
 * Miller capacitors, bottom plates on out
 xcc1 n1 out sky130_fd_pr__cap_mim_m3_1 w=58.1 l=58.1 $ Cc1 6.75 pF, gm1 over the solver's GBW

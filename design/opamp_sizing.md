@@ -44,6 +44,23 @@ Each branch takes the largest of its floors. The gm/ID floor is the current at g
 | stage 3 | 245.5 uS | 12.28 uA | 30.23 uA | - | 1 | 30.23 uA | 8.1 | slew |
 | total | | | | | | 43.14 uA | | |
 
+## As built
+
+The pair and its loads have twice the solver's area for offset at the same current, so gm1 and Cc1 rise by 1.5. For noise, stage 1 is then scaled by 1.5 and stage 2 by 3, each with its Miller capacitor, which keeps the GBW and omega0. Stage 3 takes the slew floor of the larger capacitors, from which the built xm10 falls short by 5% at ss_cold (1.24 times the slew rate instead of 1.3).
+
+| Quantity | Solver | As built |
+|---|---|---|
+| Cc1 | 3.00 pF | 6.75 pF |
+| Cc2 | 1.00 pF | 3.00 pF |
+| gm1 | 21.0 uS | 47.4 uS |
+| gm2 | 17.1 uS | 51.2 uS |
+| GBW | 1.117 MHz | 1.117 MHz |
+| omega0 / 2 pi | 3.037 MHz | 3.037 MHz |
+| input pair current | 9.02 uA | 13.53 uA |
+| stage 2 current | 3.90 uA | 11.70 uA |
+| stage 3 current | 30.23 uA | 41.44 uA |
+| total | 43.14 uA | 66.66 uA |
+
 ## Assumptions
 
 | Item | Value |
