@@ -8,12 +8,13 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vsupply vdd vdd_bias 0
 
 * bias loaded by the op-amp
-* The op-amp runs in unity gain at its filter level, so that its supply current is that of the filter.
+* The op-amp runs in unity gain at its filter level, so that its supply current is that of the filter. The
+* level shift ramps with the supply, so that the op-amp starts from rest.
 xbias ibias vdd_bias 0 bias
 vsense ibias_amp ibias 0
 vamp vdd vdd_amp 0
 xamp inn 0 out ibias_amp vdd_amp 0 opamp
-vshift out inn dc 0.9
+vshift out inn dc 0.9 pwl(0 0 10u 0.9)
 cload out 0 10p
 
 * The nodeset forces the conducting state in the target op. The transient starts from 0 V, where the
