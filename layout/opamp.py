@@ -8,54 +8,73 @@ import klayout.db as db
 
 # Device sizes in um. They must agree with ip/opamp.spice, which the script checks before it draws.
 DEVICES = {
-    # name      type    W     L    drain    gate     source
-    "xmpb":   ("plvt", 8,    2,   "ibias", "ibias", "vdd"),
-    "xmpn":   ("plvt", 4,    2,   "nbias", "ibias", "vdd"),
-    "xmnb":   ("n",    2,    2,   "nbias", "nbias", "vss"),
-    "xmtail": ("plvt", 20.8, 2,   "tail",  "ibias", "vdd"),
-    "xm1a":   ("p",    8,    10,  "n1",    "inp",   "tail"),
-    "xm2a":   ("p",    8,    10,  "nm",    "inn",   "tail"),
-    "xm2b":   ("p",    8,    10,  "nm",    "inn",   "tail"),
-    "xm1b":   ("p",    8,    10,  "n1",    "inp",   "tail"),
-    "xm3":    ("nlvt", 20,   8,   "nm",    "nm",    "vss"),
-    "xm4":    ("nlvt", 20,   8,   "n1",    "nm",    "vss"),
-    "xm5":    ("nlvt", 9,    8,   "n2d",   "n1",    "vss"),
-    "xm6":    ("plvt", 4,    1,   "n2d",   "n2d",   "vdd"),
-    "xm7":    ("plvt", 4,    1,   "n2",    "n2d",   "vdd"),
-    "xm8":    ("n",    2.32, 2,   "n2",    "nbias", "vss"),
-    "xm9":    ("nlvt", 20,   0.5, "out",   "n2",    "vss"),
-    "xm10":   ("plvt", 72,   2,   "out",   "ibias", "vdd"),
+    # name      type    W     L    drain      gate       source
+    "xmpb":   ("plvt", 8,    2,   "ibias",   "ibias",   "vdd"),
+    "xmpn":   ("plvt", 4,    2,   "nbias",   "pbias_f", "vdd"),
+    "xmnb":   ("n",    1,    4,   "nbias",   "nbias",   "vss"),
+    "xmtail": ("plvt", 31.2, 2,   "tail",    "pbias_f", "vdd"),
+    "xm1a":   ("p",    12,   10,  "n1",      "inp",     "tail"),
+    "xm2a":   ("p",    12,   10,  "nm",      "inn",     "tail"),
+    "xm2b":   ("p",    12,   10,  "nm",      "inn",     "tail"),
+    "xm1b":   ("p",    12,   10,  "n1",      "inp",     "tail"),
+    "xm3":    ("nlvt", 30,   8,   "nm",      "nm",      "vss"),
+    "xm4":    ("nlvt", 30,   8,   "n1",      "nm",      "vss"),
+    "xm5":    ("nlvt", 27,   8,   "n2d",     "n1",      "vss"),
+    "xm6":    ("plvt", 3,    4,   "n2d",     "n2d",     "vdd"),
+    "xm7":    ("plvt", 3,    4,   "n2",      "n2d",     "vdd"),
+    "xm8":    ("n",    3.48, 4,   "n2",      "nbias_f", "vss"),
+    "xm9":    ("nlvt", 20,   0.5, "out",     "n2",      "vss"),
+    "xm10":   ("plvt", 90,   2,   "out",     "pbias_f", "vdd"),
+    "xcf1":   ("n",    10,   12,  "vss",     "nbias_f", "vss"),
+    "xcf2":   ("n",    10,   12,  "vss",     "nbias_f", "vss"),
+    "xcf3":   ("n",    10,   12,  "vss",     "nbias_f", "vss"),
+    "xcf4":   ("n",    10,   12,  "vss",     "nbias_f", "vss"),
+    "xcp1":   ("p",    10,   12,  "vdd",     "pbias_f", "vdd"),
+    "xcp2":   ("p",    10,   12,  "vdd",     "pbias_f", "vdd"),
+    "xcp3":   ("p",    10,   12,  "vdd",     "pbias_f", "vdd"),
+    "xcp4":   ("p",    10,   12,  "vdd",     "pbias_f", "vdd"),
 }
 
 # MIM capacitors: W, L, top plate, bottom plate, and the row beside which the top plate's lead runs
 CAPS = {
-    "xcc1": (47.4, 47.4, "n1", "out", 2),
-    "xcc2": (22.4, 22.4, "n2", "out", 0),
+    "xcc1": (58.1, 58.1, "n1", "out", 3),
+    "xcc2": (38.7, 38.7, "n2", "out", 1),
 }
-BOTTOM_PLATE_ROW = 1
+BOTTOM_PLATE_ROW = 2
+
+# res_high_po resistors, W, L and their two ends, each folded into a U of two legs
+RESISTORS = {
+    "xrf1": (0.35, 200, "nbias", "nbias_f"),
+    "xrp1": (0.35, 200, "ibias", "pf1"),
+    "xrp2": (0.35, 200, "pf1", "pbias_f"),
+}
 
 # Rows from top to bottom. A chain shares diffusion wherever its nets allow, "xm3/2" is half of xm3's
 # fingers, and the nets in "up" leave the row upwards.
 ROWS = [
-    dict(kind="p", finger=6, up={"ibias", "n2d"}, dummies=False,
+    dict(kind="p", finger=10, up={"vdd"}, dummies=False,
+         chains=[["xcp1", "xcp2", "xcp3", "xcp4"]]),
+    dict(kind="p", finger=9, up={"ibias", "n2d", "pbias_f"}, dummies=False,
          chains=[["xmpb"], ["xmpn"], ["xmtail"], ["xm6", "xm7"], ["xm10"]]),
-    dict(kind="p", finger=8, up={"tail", "vdd"}, dummies=True,
+    dict(kind="p", finger=12, up={"tail", "vdd"}, dummies=True,
          chains=[["xm1a", "xm2a", "xm2b", "xm1b"]]),
-    dict(kind="n", finger=10, up={"n1", "nm"}, dummies=True,
+    dict(kind="n", finger=15, up={"n1", "nm"}, dummies=True,
          chains=[["xm3/2", "xm4/2", "xm4/2", "xm3/2"]]),
-    dict(kind="n", finger=5, up={"n1", "nbias", "n2"}, dummies=False,
+    dict(kind="n", finger=9, up={"n1", "nbias", "n2"}, dummies=False,
          chains=[["xmnb"], ["xm8"], ["xm5"], ["xm9"]]),
+    dict(kind="n", finger=10, up={"nbias_f"}, dummies=False,
+         chains=[["xcf1", "xcf2", "xcf3", "xcf4"]]),
 ]
 
 # vertical met1 wires right of the rows, inner first
-TRUNKS = ["tail", "nm", "nbias", "n2d", "n1", "n2", "out"]
+TRUNKS = ["tail", "nm", "n2d", "n1", "n2", "out", "nbias", "nbias_f", "ibias", "pbias_f"]
 RAILS = {"p": "vdd", "n": "vss"}
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13),
     "met1.label": (68, 5), "met2.label": (69, 5),
 }
 
@@ -70,6 +89,9 @@ TRUNK_PITCH = 0.8
 ISLAND_GAP = 1.0
 RING_TAP = 0.41
 RING_MARGIN = 0.6
+LEG_PITCH = 0.83
+RES_HEAD = 2.08
+FOOT_PITCH = 0.5
 
 
 def check_table(path):
@@ -81,6 +103,7 @@ def check_table(path):
             netlist[match.group(1)] = (kind, float(match.group(3)), float(match.group(4)))
     table = {name: device[:3] for name, device in DEVICES.items()}
     table.update({name: ("capmimm31", cap[0], cap[1]) for name, cap in CAPS.items()})
+    table.update({name: ("reshighpo", res[0], res[1]) for name, res in RESISTORS.items()})
     stale = [f"{name} {table.get(name)} against {size}" for name, size in netlist.items() if table.get(name) != size]
     stale += [f"{name} is not in {path}" for name in table if name not in netlist]
     if stale:
@@ -176,7 +199,7 @@ def side_nets(row, upwards):
 
 
 def place_rows(rows):
-    """Stack the rows from the bottom with room for their tracks, and return each guard ring's extent."""
+    """Stack the rows from the bottom with room for their tracks, and return each guard ring's extent and straps."""
     rings = {}
     y = 0.0
     below = None
@@ -187,10 +210,11 @@ def place_rows(rows):
         if below is None or below["kind"] != row["kind"]:
             if below is not None:
                 y = below["ring_top"] + 1.0
-            rings[row["kind"]] = [y, None]
+            rings[row["kind"]] = [y, None, []]
             y += RING_TAP + RING_MARGIN + (down - 1) * TRACK_PITCH + FIRST_TRACK
         else:
             y += 2 * FIRST_TRACK + (max(1, len(below["nets_up"])) + down - 1) * TRACK_PITCH
+            rings[row["kind"]][2].append((below["y"] + below["height"] + y) / 2)
         row["y"] = y
         y += row["height"]
         row["ring_top"] = y + FIRST_TRACK + (max(1, len(row["nets_up"])) - 1) * TRACK_PITCH + RING_MARGIN + RING_TAP
@@ -213,7 +237,7 @@ def draw_island(canvas, island, x0, y0, up, stubs):
             canvas.square("licon", centre, y, 0.17)
         low, high = cuts[0] - 0.165, cuts[-1] + 0.165
         canvas.box("li", centre - 0.085, low, centre + 0.085, high)
-        for y in column(low + 0.05, high - 0.05, 0.17, 0.36):
+        for y in column(low + 0.06, high - 0.06, 0.17, 0.36):
             canvas.square("mcon", centre, y, 0.17)
         stubs.append((net, centre, low, high))
         x += REGION
@@ -255,16 +279,22 @@ def cut_array(canvas, cut, x0, y0, x1, y1, pitch):
             canvas.square(cut, x, y, 0.2)
 
 
-def ring(canvas, kind, x0, y0, x1, y1):
-    """Tap ring on li, with its rail on met1 down the left side."""
+def ring(canvas, kind, x0, y0, x1, y1, straps):
+    """Tap ring on li, strapped across between rows for latch-up, with its rail on met1 down the left side."""
     outer = db.Region(db.Box(*(round(value * 1000) for value in (x0, y0, x1, y1))))
-    inner = outer.sized(-round(RING_TAP * 1000))
-    canvas.region("tap", outer - inner)
-    canvas.region("nsdm" if kind == "p" else "psdm", outer.sized(125) - inner.sized(-125))
-    canvas.region("li", outer.sized(-80) - inner.sized(80))
+    taps = outer - outer.sized(-round(RING_TAP * 1000))
+    for y in straps:
+        taps += db.Region(db.Box(*(round(value * 1000) for value in (x0, y - RING_TAP / 2, x1, y + RING_TAP / 2))))
+    taps.merge()
+    canvas.region("tap", taps)
+    canvas.region("nsdm" if kind == "p" else "psdm", taps.sized(125))
+    canvas.region("li", taps.sized(-80))
     middle = RING_TAP / 2
     for y in (y0 + middle, y1 - middle):
         for x in column(x0 + middle - 0.085, x1 - middle + 0.085, 0.17, 0.5):
+            canvas.square("licon", x, y, 0.17)
+    for y in straps:
+        for x in column(x0 + RING_TAP + 0.2, x1 - RING_TAP - 0.2, 0.17, 0.5):
             canvas.square("licon", x, y, 0.17)
     for x in (x0 + middle, x1 - middle):
         for y in column(y0 + RING_TAP + 0.2, y1 - RING_TAP - 0.2, 0.17, 0.5):
@@ -275,6 +305,33 @@ def ring(canvas, kind, x0, y0, x1, y1):
     canvas.label("met1", RAILS[kind], x0 + middle, (y0 + y1) / 2)
     if kind == "p":
         canvas.box("nwell", x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
+
+
+def draw_resistors(canvas, x0, y0):
+    """U folds left to right from x0 with their bodies from y0 up, and each leg's foot as (net, x)."""
+    feet = []
+    x = x0
+    for width, length, *ends in RESISTORS.values():
+        # Magic counts the bend's two corner squares as half a square each, so each leg is shortened to
+        # give exactly the schematic's length.
+        leg = (length - LEG_PITCH + 2 * width) / 2
+        for k, net in enumerate(ends):
+            left = x + k * LEG_PITCH
+            canvas.box("poly", left, y0 - RES_HEAD, left + width, y0 + leg)
+            canvas.box("polyres", left, y0, left + width, y0 + leg)
+            canvas.box("licon", left + 0.08, y0 - 2.0, left + width - 0.08, y0)
+            canvas.box("li", left, y0 - RES_HEAD, left + width, y0 + 0.08)
+            for y in column(y0 - 2.0, y0, 0.17, 0.36):
+                canvas.square("mcon", left + width / 2, y, 0.17)
+            canvas.box("met1", left + 0.05, y0 - 2.05, left + width - 0.05, y0 + 0.055)
+            feet.append((net, left + width / 2))
+        canvas.box("poly", x, y0 + leg - width, x + LEG_PITCH + width, y0 + leg)
+        canvas.box("polyres", x + width, y0 + leg - width, x + LEG_PITCH, y0 + leg)
+        x += 2 * LEG_PITCH
+    right, top = x - LEG_PITCH + width, y0 + leg
+    for layer, margin in (("npc", 0.095), ("psdm", 0.11), ("rpm", 0.2)):
+        canvas.box(layer, x0 - margin, y0 - RES_HEAD - margin, right + margin, top + margin)
+    return right, feet
 
 
 def main(gds="build/layout/opamp.gds", schematic="ip/opamp.spice"):
@@ -290,8 +347,8 @@ def main(gds="build/layout/opamp.gds", schematic="ip/opamp.spice"):
             x = draw_island(canvas, island, x, row["y"], row["up"], row["stubs"]) + ISLAND_GAP
         row["right"] = x - ISLAND_GAP
     right = max(row["right"] for row in rows) + 0.5 + RING_MARGIN + RING_TAP
-    for kind, (bottom, top) in rings.items():
-        ring(canvas, kind, 0, bottom, right, top)
+    for kind, (bottom, top, straps) in rings.items():
+        ring(canvas, kind, 0, bottom, right, top, straps)
 
     # met1 stubs from the devices to one met2 track a net on each side of a row
     tracks = {}
@@ -319,12 +376,28 @@ def main(gds="build/layout/opamp.gds", schematic="ip/opamp.spice"):
                 via1(canvas, x1, y)
             canvas.box("met2", x0 - 0.2, y - 0.15, x1 + 0.2, y + 0.15)
 
-    # Miller capacitors, stacked right of the trunks
+    # bias filter resistors right of the trunks
+    # Their feet hang below the rows, where each end's met2 runs to its trunk under every track.
+    foot_y = rings["n"][0] - 2.0
+    res_right, feet = draw_resistors(canvas, trunk_x[TRUNKS[-1]] + 1.5, foot_y)
+    level = foot_y - 0.25
+    for (net, x), (following, x_next) in zip(feet, feet[1:] + [(None, None)]):
+        if net == following:
+            canvas.box("met1", x - 0.125, foot_y - 2.05, x_next + 0.125, foot_y + 0.055)
+            canvas.label("met1", net, (x + x_next) / 2, foot_y - 1.0)
+        elif net in trunk_x:
+            via1(canvas, x, level)
+            via1(canvas, trunk_x[net], level)
+            canvas.box("met2", trunk_x[net] - 0.2, level - 0.15, x + 0.2, level + 0.15)
+            tracks[net].append((level, trunk_x[net], trunk_x[net]))
+            level -= FOOT_PITCH
+
+    # Miller capacitors, stacked right of the resistors
     # Each lead runs on met2 level with the middle of a row, where no track lies.
     def beside(row):
         return rows[row]["y"] + rows[row]["height"] / 2
 
-    lead_x = trunk_x[TRUNKS[-1]] + 2.0
+    lead_x = res_right + 1.5
     strip_x = lead_x + 2.6
     plate_x = strip_x + 2.0
     ceiling = rings["p"][1] + 0.3
@@ -360,8 +433,10 @@ def main(gds="build/layout/opamp.gds", schematic="ip/opamp.spice"):
         ys = [y for y, _, _ in tracks[net]]
         canvas.box("met1", x - 0.16, min(ys) - 0.16, x + 0.16, max(ys) + 0.16)
 
-    # port labels, the rails' are on the rings
-    for net in ("inn", "inp", "out", "ibias"):
+    # net labels, the rails' are on the rings
+    for net in tracks:
+        if net in RAILS.values():
+            continue
         y, x0, x1 = tracks[net][0]
         if net in trunk_x:
             canvas.label("met1", net, trunk_x[net], y)
