@@ -28,8 +28,10 @@ set num_threads=1
 run
 meas tran rise_start when v(out)=0.70 rise=1
 meas tran rise_end when v(out)=0.85 rise=1
-meas tran fall_start when v(out)=1.10 fall=1
-meas tran fall_end when v(out)=0.95 fall=1
+* The falling edge's crossings are searched after 5 us, because a rising step that overshoots 1.10 V
+* crosses it falling first.
+meas tran fall_start when v(out)=1.10 fall=1 td=5u
+meas tran fall_end when v(out)=0.95 fall=1 td=5u
 let slew_rise_v_per_us = 0.15/(rise_end - rise_start)/1e6
 let slew_fall_v_per_us = 0.15/(fall_end - fall_start)/1e6
 echo "slew_rise_v_per_us = $&slew_rise_v_per_us"
