@@ -155,15 +155,22 @@ def read_run_deck(folder):
 
 # extracted devices to schematic devices
 
+def base_model(model):
+    """Magic extracts a poly resistor under the kit's fixed-width name (res_high_po_0p35), which the kit
+    defines as the generic model at that width."""
+    return re.sub(r"^(sky130_fd_pr__res_x?high_po)_\dp\d+$", r"\1", model)
+
+
 def terminal_key(device):
     """Model and nets, with a MOS's drain and source, and a two-ended device's ends, in either order."""
     nodes = device.nodes
+    model = base_model(device.model)
     if len(nodes) == 4:
         drain, gate, source, body = nodes
-        return device.model, gate, body, tuple(sorted((drain, source)))
+        return model, gate, body, tuple(sorted((drain, source)))
     if len(nodes) in (2, 3):
-        return device.model, tuple(sorted(nodes[:2])), tuple(nodes[2:])
-    return device.model, tuple(nodes)
+        return model, tuple(sorted(nodes[:2])), tuple(nodes[2:])
+    return model, tuple(nodes)
 
 
 def map_block(block, simulated, schematic):

@@ -126,6 +126,17 @@ def test_other_model_maps_to_nothing(tmp_path):
     fails("x0 .* maps to no schematic device", folder)
 
 
+@pytest.mark.parametrize("model, maps", [
+    ("sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_high_po"),
+    ("sky130_fd_pr__res_xhigh_po_5p73", "sky130_fd_pr__res_xhigh_po"),
+    ("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_high_po"),
+    ("sky130_fd_pr__res_generic_po", "sky130_fd_pr__res_generic_po"),
+    ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt"),
+])
+def test_fixed_width_resistor_is_its_generic_model(model, maps):
+    assert noise_split.base_model(model) == maps
+
+
 def test_generator_of_a_device_not_in_the_netlist_fails(tmp_path):
     folder = copy_run(tmp_path)
     edit(folder / "held_summary.txt", "onoise_total.m.xamp.x3.", "onoise_total.m.xamp.x9.")
