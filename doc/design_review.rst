@@ -205,7 +205,9 @@ the transistors at the five CI corners.
        the held output is 319 to 417 uVrms, because the inner Miller loop passes stage 2's sink, its bias
        diode and the bias block to out up to about 5 MHz.
      - Misses the noise stretch row (345 to 449 uVrms against 120)
-     - None yet. Filtering the bias lines below the loop's band takes tens of picofarads. Listed.
+     - The bias lines carry no current into the gates they feed, so a poly resistor of a few hundred kilohms
+       into a few picofarads filters them (finding 23). The first reason given here, that it takes tens of
+       picofarads, was wrong.
      - noise bench at every corner, ``signoff/pending``
    * - 20
      - Cv carries the summing node's phase-1 noise away each period and brings it back the next, which the
@@ -230,3 +232,42 @@ the transistors at the five CI corners.
        0.166 ns of hold slack at the fast corner. The re-timing flops take no change later than 0.30 ns after
        the edge at any CI corner.
      - flow_hold_slack row, retime_hold row (at most 0.4 ns on a 100 ps vernier)
+
+Review of the second and third landings, and of the noise plan
+--------------------------------------------------------------
+
+The landed filter was simulated case by case, one bench at one corner, and the plan for the noise work was
+checked by hand before it was built. Findings 30 and 32 concern the biquad, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The held noise at tt (386 uVrms) was 43.5% the bias block and 17.8% the nbias line, and 61% of it
+       reached out through xm8's gate, a line with no DC current.
+     - Misses the noise stretch row
+     - Poly resistors into MOS capacitors on nbias_f and pbias_f, then stage 2 and stage 1 scaled with their
+       Miller capacitors, each a recorded attempt (``doc/failures.md``). The output noise fell from 417.5 to
+       183.4 uVrms at tt, and the row stays listed at about 1.5 times its limit.
+     - noise bench at every corner, ``make noise-split``, ``signoff/pending``
+   * - 29
+     - A long-NMOS filter on nbias has almost no gate drive at ss_cold, starts stage 2 45 us or more after the
+       ramp, and adds its own noise, while the start-up row watches only ibias.
+     - Late start of stage 2, unseen
+     - Poly resistors, whose value does not collapse in the cold, at a time constant of 0.8 and 1.6 us, so no
+       bypass is needed. Their noise is about 1% of the total.
+     - amp_startup row (the op-amp's supply current within 1% by 20 us) at every corner
+   * - 31
+     - The noise row needs about 145 uA of op-amp current, 270 uW, at fixed settling, and scaling gm2 with Cc2
+       moves the pole pair's damping unless gm3 follows.
+     - The row can't be met within the power row
+     - The free step first, then power up to 200 uW at tt (195 uW on the schematic). Stage 3's gm3 stays far
+       above the (k - 1) gm2 the damping needs, and the arithmetic and the best figure stay with the pending
+       row.
+     - power, phase_margin and loop_stability rows, ``design/opamp_sizing.md``

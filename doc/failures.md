@@ -193,6 +193,62 @@ where the budget had 90 uVrms. The budget counted only stage 1, integrated over 
 breakdown of the held noise at tt (`noise` with per-device output) gives the op-amp 56% of the power, most of
 it stage 2's sink and its bias diode (xmnb 13.6%, xm8 11.9%, xm5 7.7%), the stage-1 mirror 9.7% and the pair
 2%, and the bias block 40% (xmn1 alone 20.8%). Above the loop's crossover the inner Miller loop still passes
-stage 2's noise to out, so the output density stays near 150 nV/√Hz up to about 5 MHz. Filtering the bias lines
-at those frequencies takes tens of picofarads, and the row is a stretch row, so it is listed in
-`signoff/pending` and the design is unchanged.
+stage 2's noise to out, so the output density stays near 150 nV/√Hz up to about 5 MHz. We first judged that filtering the bias lines at those frequencies would take tens of picofarads, and left the
+design as it was. That was wrong, because nbias and ibias carry no current into the gates they feed, so a poly
+resistor of a few hundred kilohms into a few picofarads is enough. The next section has the attempts.
+
+## Output noise: three attempts
+
+The stretch row asks for 120 uVrms. Each attempt was simulated on the schematic op-amp with the steps of
+`make noise-split` run by hand (`signoff sim benches/crossings.toml noise` and `noise_split` with
+`--schematic`, then `benches/noise_split.py`) at tt and fs_hot, and the power with `signoff sim
+signoff/sc_filter.toml power --corner tt --schematic`.
+
+| Commit | Change | Output noise, tt and fs_hot | Held | Phase 1 at vg | Power at tt |
+|---|---|---|---|---|---|
+| c63bacd | as landed | 411.4, 442.2 uVrms | 380.4, 410.3 | 204.4, 212.0 | 134.3 uW |
+| 0d02272 | bias lines filtered | 270.1, 297.1 | 249.8, 275.0 | 120.0, 131.1 | 134.3 uW |
+| 22caf9a | stage 2 scaled by 3 with Cc2, long mirror and sink | 207.2, 225.5 | 188.5, 205.1 | 95.4, 103.5 | 163.2 uW |
+| 8faae9a | stage 1 scaled by 1.5 with Cc1, stage 3 for the slew load | 184.8, 200.0 | 167.5, 181.1 | 80.3, 86.9 | 195.3 uW |
+
+Shares of the held noise power, at tt and then fs_hot:
+
+| Commit | Bias block | Op-amp bias input | Stage 2 | Stage 1 loads | Stage 1 pair | Flicker |
+|---|---|---|---|---|---|---|
+| c63bacd | 39.9, 37.0% | 19.1, 19.5% | 27.5, 28.9% | 10.3, 11.2% | 2.3, 2.4% | 7.0, 6.6% |
+| 0d02272 | 3.3, 2.1% | under 1% | 63.7, 64.3% | 24.0, 24.9% | 5.4, 5.4% | 7.8, 7.4% |
+| 22caf9a | 6.2, 3.7% | under 1% | 32.8, 32.9% | 45.0, 47.5% | 10.2, 10.4% | 5.3, 5.8% |
+| 8faae9a | 7.5, 3.9% | under 1% | 38.0, 38.6% | 39.1, 42.0% | 8.9, 9.2% | 7.7, 6.9% |
+
+The first attempt filters the lines that feed xm8 (nbias_f) and xmpn, xmtail and xm10 (pbias_f) with
+res_high_po resistors into MOS capacitors. A filter of 4 Mohm into 4 pF on nbias and 2 Mohm into 4 pF on pbias,
+with a start-up bypass, gave 265.3 uVrms at tt, and 200 kohm into 4 pF with 200 kohm into 2 pF gave 270.1 uVrms
+with no bypass. Below a few hundred kilohertz the loop suppresses a gate's noise anyway, so the corner need not
+be low, and the resistors' own noise is about 1% of the total. The bypass opened 11 to 16.6 us into the supply
+ramp across the corners and needed a delay chain, so it was dropped. A later commit doubled the pbias filter
+(400 kohm into 4 pF) for another 1.5 uVrms. A new own row holds the op-amp's supply current within 1% of its
+final value by 20 us from the start of the supply ramp (12.9 to 16.6 us on the schematic).
+
+The second attempt runs stage 2's mirror and sink long (L 4 um) and strongly inverted, which halves their share
+of stage 2's noise, and then scales stage 2 by three with Cc2 (3 pF), which keeps gm2/Cc2 and the pole pair.
+xm8 keeps 0.17 V over vdsat at fs_hot. The third scales stage 1 by 1.5 with Cc1 (6.75 pF), and stage 3's current
+source by 1.25 for its larger slew load. Scaling stage 1 by 2 instead gave 185.2 uVrms at 220.5 uW, over the
+power row. Longer loads of the same area (L 16 and 20 um) lowered the mirror pole and gave 194 and 204 uVrms, and
+narrower loads (W 10 um) gave 157.7 uVrms held but a systematic offset of -0.9 to -1.1 mV, which the output
+doubles, so neither was kept.
+
+Extracted, the third attempt gives 183.4 uVrms at tt and 198.2 uVrms at fs_hot (`make noise-split` at commit
+18cf6f6 and later, with the redrawn core). The row is still missed by about 1.5 times. At fixed settling each
+stage's held noise power goes as kT times its excess noise over beta Cc, and Cc follows gm and so the current,
+so noise power falls only as current rises. Stage 1's loads and stage 2 now hold about equal shares and the pair
+a tenth. Reaching 120 uVrms needs the op-amp's noise power cut by about 2.6, which at this split costs about
+100 uA more over the three stages (stage 3's slew floor grows with both Miller capacitors), or about 380 uW
+in all, over the 220 uW row. The design keeps the third attempt, which holds every other row, and the row stays
+listed in `signoff/pending` with its figures.
+
+## Model's falling slew read on the rising step
+
+With the larger stage 1 and Cc1, the model bench's unity-gain step overshoots 1.10 V on its rising edge at
+ss_cold, and `benches/model/slew.sp` took that crossing as the start of the falling edge. The falling slew read
+0.04 V/us and the model's settling error +637% (`signoff sim` of model at ss_cold, schematic op-amp). The falling
+edge's measures now start after 5 us.
