@@ -1,13 +1,5 @@
 * Whole filter through its four modes, loaded serially, with test_en released in each clock half
-.include ../ip/sc_filter.spice
-
-.model mode_control_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mode_control.vvp"]
-
-vdd vdd 0 {vdd}
-
-* clock, 100 kHz, rising edge k at 5 + 10 (k - 1) us
-vclk clk_s 0 pulse(0 {vdd} 5u 1n 1n 4.999u 10u)
-rclk clk_s clk 50
+.include whole_filter.inc
 
 * input steps: 0.75 V, 1.05 V while buffered, 0.7 V while held
 * Normal mode runs 19 periods first, so the first reading is clear of the start from an empty C2.

@@ -1,12 +1,5 @@
 * Whole filter supply power in normal mode with a 1 kHz tone
-.include ../ip/sc_filter.spice
-
-.model mode_control_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mode_control.vvp"]
-
-vdd vdd 0 {vdd}
-
-vclk clk_s 0 pulse(0 {vdd} 5u 1n 1n 4.999u 10u)
-rclk clk_s clk 50
+.include whole_filter.inc
 
 vvin vin_s 0 sin(0.9 0.25 1k)
 rvin vin_s vin 1k
