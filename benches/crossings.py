@@ -13,7 +13,8 @@ OUT = Path("build/crossings")
 DOC = Path("doc/crossings.md")
 
 # longest first, so that two workers finish together
-BENCHES = ["tone", "modes", "buffer", "settle", "startup", "clock_edges", "loop", "loop_test_pin", "offset"]
+BENCHES = ["tone", "hold_walk", "modes", "buffer", "settle", "startup", "clock_edges", "loop", "loop_test_pin",
+           "offset"]
 WORKERS = 2
 
 
@@ -21,19 +22,34 @@ class ReportError(Exception):
     pass
 
 
-def load_rows(path, seen=None):
-    """Rows of a configuration and of everything it includes."""
+def load_entries(path, key, seen=None):
+    """Entries under one key ([[spec]], [[bench]]) of a configuration and of everything it includes."""
     seen = seen if seen is not None else set()
     path = ROOT / path
     if path in seen:
         return []
     seen.add(path)
     data = tomllib.loads(path.read_text())
-    rows = []
+    entries = []
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        rows += load_rows(include, seen)
-    return rows + data.get("spec", [])
+        entries += load_entries(include, key, seen)
+    return entries + data.get(key, [])
+
+
+def load_rows(path):
+    return load_entries(path, "spec")
+
+
+def check_benches(benches, path):
+    """Every bench must be in the configuration and have a row, or its runs would judge nothing."""
+    known = {entry["name"] for entry in load_entries(path, "bench")}
+    judged = {row["figure"].split(".")[0] for row in load_rows(path)}
+    for bench in benches:
+        if bench not in known:
+            raise ReportError(f"{path} has no bench {bench}")
+        if bench not in judged:
+            raise ReportError(f"{path} has no row on the bench {bench}")
 
 
 def own_corners(path):
@@ -204,6 +220,10 @@ def main():
     benches = [bench for bench in BENCHES if not args.bench or bench in args.bench]
     if not corners or not benches:
         sys.exit("crossings: nothing to run")
+    try:
+        check_benches(benches, CONFIG)
+    except ReportError as error:
+        sys.exit(f"crossings: {error}")
 
     jobs = [(bench, corner["name"]) for bench in benches for corner in corners]
     with ThreadPoolExecutor(max_workers=args.workers) as pool:

@@ -41,3 +41,20 @@ def test_figures_of_one_bench_and_corner():
     assert crossings.read_figures(log, "settle", "tt") == {"settle_us": "1.45", "sar_kick_mv": "0.001"}
     assert crossings.read_figures(log, "settle", "ss_hot")["settle_us"] == "1.98"
     assert crossings.read_figures(log, "loop", "tt") == {}
+
+
+def test_benches_are_in_the_configuration_with_rows():
+    assert "hold_walk" in crossings.BENCHES
+    assert len(set(crossings.BENCHES)) == len(crossings.BENCHES)
+    crossings.check_benches(crossings.BENCHES, crossings.CONFIG)
+
+
+def test_unknown_bench_fails():
+    with pytest.raises(crossings.ReportError, match="no bench"):
+        crossings.check_benches(["tone", "no_such_bench"], crossings.CONFIG)
+
+
+def test_bench_without_row_fails():
+    # droop is a bench of the crossings configuration that no row judges
+    with pytest.raises(crossings.ReportError, match="no row"):
+        crossings.check_benches(["droop"], crossings.CONFIG)
