@@ -76,6 +76,20 @@ every mode line changes only at a rising clk edge.
 | 10 | hold | held | open |
 | 11 | reference step | running on vrefl and vrefh, swapped every 16 clocks | open |
 
+## Op-amp
+
+The op-amp (`ip/opamp.spice`) is a three-stage nested-Miller amplifier with its inputs at VSS: a
+common-centroid PMOS pair over LVT NMOS mirror loads, a non-inverting second stage and an NMOS common-source
+output stage. `design/size_opamp.py` solves the settling-time equations for the least current that settles
+0.05% in 2 us, and writes `design/opamp_sizing.md`, which also gives the op-amp as built. The pair and its loads
+have twice the solver's area for offset. For noise, stage 1 then runs at 1.5 times and stage 2 at three times the
+solver's current, each with its Miller capacitor (Cc1 6.75 pF, Cc2 3 pF), so the GBW and the pole pair stay
+where the solver put them, and stage 3 carries the slew rate into the larger load. The gates of the current
+sources and of stage 2's sink draw no current, so their bias lines pass through 200 kOhm and 400 kOhm poly
+resistors into 4 pF MOS capacitors, which keep the bias block's noise off the output. The filters follow the bias
+at start-up within a few microseconds, and the amp_startup row holds the op-amp's supply current within 1% of its
+final value 20 us after the supply starts to ramp.
+
 ## Model, noise and controller
 
 `model/sc_filter.py` is the filter's behavioural model. At each corner the model bench (`benches/model.py`)
@@ -91,7 +105,11 @@ op-amp's parameters cannot show, is taken from the transistors' step as one more
 The noise bench (`benches/noise.sp`) runs .noise on the filter held in phase 2 (at out) and in phase 1 (at vg,
 which Cv samples), and `benches/noise_total.py` adds the kT/C of C1 and C3 sampled twice a period. The figure is
 an estimate, because ngspice has no periodic noise analysis. The same deck checks that the kit's res_high_po
-makes thermal noise, since a noiseless resistor model would go unseen.
+makes thermal noise, since a noiseless resistor model would go unseen. `make noise-split CORNER=tt` runs the same two
+analyses with ngspice's per-device summary and prints each block's, section's and device's share of the held
+and phase-1 noise (`benches/noise_split.sp` and `benches/noise_split.py`). Stage 1's loads and stage 2 make
+about 40% each of the held noise, and the attempts that brought the estimate from 417.5 to 183.4 uVrms at tt
+are in `doc/failures.md`.
 
 The controller's self-checking Icarus bench and its reset test are in `benches/logic/`, run by
 `benches/logic.sh`. `flow/run_flow.sh` takes the same SystemVerilog through the stock OpenROAD-flow-scripts
