@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 RTL_VVP := build/rtl/mode_control.vvp
 
-.PHONY: all filter test pytest signoff sizing rtl layout layout-picture clean droop crossings flow response datasheet-plots
+.PHONY: all filter test pytest signoff sizing rtl layout layout-picture clean droop crossings flow response datasheet-plots long-tone
 
 all: filter
 
@@ -51,6 +51,10 @@ test: pytest signoff
 # held-output droop at the 85 C corners, both ends of the output range
 droop: $(RTL_VVP) layout
 	signoff sim benches/crossings.toml droop --corner ss_hot,fs_hot,ff_hot --samples 0 --at level=0.65,1.15 -j 2
+
+# distortion of a 0.6 Vpp tone over 2000 samples, recorded in doc/long_tone.md
+long-tone: $(VENV)/done $(RTL_VVP) layout
+	signoff sim benches/crossings.toml long_tone --corner ss_hot,tt --samples 0 -j 2
 
 # each block's shortest bench once at every crossing, recorded in doc/crossings.md
 crossings: $(VENV)/done $(RTL_VVP) layout

@@ -1,0 +1,48 @@
+* Whole filter, 1 kHz tone of 0.6 Vpp over 2000 samples after 0.5 ms of start-up
+.include ../ip/sc_filter.spice
+
+.model mode_control_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mode_control.vvp"]
+
+vdd vdd 0 {vdd}
+
+* clock, 100 kHz, first rising edge at 5 us
+vclk clk_s 0 pulse(0 {vdd} 5u 1n 1n 4.999u 10u)
+rclk clk_s clk 50
+
+* tone, 0.6 Vpp about 0.9 V, through the 1 kOhm source
+vvin vin_s 0 sin(0.9 0.3 1k)
+rvin vin_s vin 1k
+vrefl vrefl 0 0.65
+vrefh vrefh 0 1.15
+
+* test mode off: normal mode
+vtest test_en_s 0 0
+rtest test_en_s test_en 1k
+vmode mode_in_s 0 0
+rmode mode_in_s mode_in 1k
+
+xdut vin vrefl vrefh clk test_en mode_in out test_pin vdd 0 sc_filter
+cpin test_pin 0 100p
+
+* SAR sampling capacitor
+* The SAR holds its sample from the rising clk edge, converts, and reconnects from 0.65 V, the far end of the
+* output range, 2 us before clk falls, the latest the interface allows.
+.model sarswitch sw vt=0.9 vh=0 ron=300 roff=1e12
+vconnect connect 0 pulse(0 1.8 8u 1n 1n 6.998u 10u)
+vprecharge precharge 0 pulse(0 1.8 5.05u 1n 1n 2.9u 10u)
+vstart start 0 0.65
+spre sar start precharge 0 sarswitch
+scon out sar connect 0 sarswitch
+csar sar 0 10p
+
+.save v(out)
+.tran 50n 20.51m
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata out.txt v(out)
+.endc
+.end
