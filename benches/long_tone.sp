@@ -35,6 +35,11 @@ spre sar start precharge 0 sarswitch
 scon out sar connect 0 sarswitch
 csar sar 0 10p
 
+* The summing node floats between phases, so every Newton step's current residual stays on it as charge. At the
+* default reltol that charge moves a sample by up to 0.15 mV at ss_hot, so the run takes reltol=1e-5, which moves
+* a steady sample by under 2 uV against 1e-6.
+.options reltol=1e-5
+
 .save v(out)
 .tran 50n 20.51m
 
