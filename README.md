@@ -176,9 +176,10 @@ and stays listed in `signoff/pending` with its figures. `doc/datasheet.md` gives
 | thermal noise density of a lone res_high_po against sqrt(4kTR), which a noiseless resistor model fails | at least 0.8, at most 1.25 | 1 |  | tt | 1 | 1 | met, kit resistor alone |
 | latest hold-line change after a rising clk edge that the clock generator still takes at that edge, on a 100 ps vernier, which the controller's minimum output delay of 0.5 ns must clear | at most 0.4 | 0.295 | ns | ss_cold | 0.1223 | 0.295 | met on the schematic |
 
-`make crossings` ran each block's shortest bench at seven crossings of the ranges at commit 04f3395
-(`doc/crossings.md`). Every row holds there except the step-dependent end error, which reaches -0.70 to
--0.81 mV at 85 C and 1.62 V with fast PMOS (ff and sf), and stays listed in `signoff/pending`.
+`make crossings` ran each block's shortest bench, and the hold walk, at seven crossings of the ranges at commit
+ab9933a (`doc/crossings.md`). Every row holds there except the step-dependent end error, which reaches -0.62 to
+-0.66 mV at 85 C and 1.62 V with fast PMOS (ff and sf), and stays listed in `signoff/pending`. The largest hold
+walk there is 0.65 mV at sf 85 C 1.62 V, with the SAR reconnecting from the held level.
 
 ## Use
 
@@ -197,7 +198,9 @@ prints. `make sizing` prints the op-amp's sizing from the settling-time solver. 
 core into `build/layout/opamp.gds`, and `make layout-picture` writes `doc/opamp_layout.png` from it. `make flow`
 runs the controller's flow alone. Longer runs stay outside CI and record their results: `make crossings`
 writes `doc/crossings.md`, `make droop` measures how fast a held output droops at 85 C, and `make response`
-runs the tone at seven frequencies at typical. `make datasheet-plots` draws the datasheet's plots from a
+runs the tone at seven frequencies at typical. `make long-tone` runs a 0.6 Vpp tone over 2000 samples at
+ss_hot and tt for its distortion (`doc/long_tone.md`), and `make noise-split CORNER=tt` prints who makes the
+output noise at a corner. `make datasheet-plots` draws the datasheet's plots from a
 whole sign-off run and a response run (`RUN`, `RUN_NAME`, `RESPONSE` and `RESPONSE_NAME`), and names each run
 on its plots.
 
@@ -214,7 +217,7 @@ first on the path, so the benches' Python scripts run there.
 | `ip/` | one SPICE subcircuit a block, and the top level `sc_filter.spice` |
 | `layout/` | the klayout.db script that draws the op-amp core, and the one that pictures it |
 | `rtl/` | the mode controller |
-| `benches/` | ngspice decks, `sample_gain.py`, which fits the tone benches' samples, `crossings.py` with its configuration, the model bench and its decks, the noise bench, and the controller's Icarus benches |
+| `benches/` | ngspice decks and the fragments they share (`*.inc`: the whole filter with its clock, the converting SAR, the tone record, the unity-gain loop), `sample_gain.py`, which fits the tone benches' samples, `crossings.py` with its configuration, the model bench and its decks, the noise bench and its per-device split, the long tone, and the controller's Icarus benches |
 | `model/` | the filter's behavioural model |
 | `flow/` | the controller's flow script, its ORFS configuration and constraints, and its report reader |
 | `design/` | the settling-time solver and the op-amp sizing table it generates |
