@@ -1,14 +1,13 @@
 """Shares of the filter's held and phase-1 noise by block, section and schematic device."""
 
 import argparse
-import math
 import re
 import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from noise_total import MeasurementError, read_figures
+from noise_total import MeasurementError, parse_rms, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 IP = ROOT / "ip"
@@ -257,13 +256,7 @@ def read_summary(path):
         name, text = match.groups()
         if not name.startswith(TOTAL):
             continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}: line {number}, {name} is not a number: {text!r}") from None
-        if not math.isfinite(value) or value < 0.0:
-            raise MeasurementError(f"{path}: line {number}, {name} must be a finite rms value, got {text!r}")
-        values[name] = value
+        values[name] = parse_rms(path, f"line {number}, {name}", text)
     return values
 
 
