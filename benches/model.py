@@ -1,4 +1,4 @@
-"""Model bench: the op-amp's parameters at one corner, the model's settling and the transistors' settling."""
+"""Model bench: the op-amp and the summing node at one corner, and the model's settling and tone."""
 
 import math
 import os
@@ -18,6 +18,7 @@ DECKS = {
     "loop_gain": ROOT / "benches/model/loop_gain.sp",
     "slew": ROOT / "benches/model/slew.sp",
     "step": ROOT / "benches/settle.sp",
+    "period": ROOT / "benches/model/period_charge.sp",
 }
 
 # settle.sp starts its timer at the early phase-2 edge, 20 ns before phase 2 closes S3 and S6
@@ -30,8 +31,14 @@ TONE_AMPLITUDE = 0.3
 TONE_CYCLES = 41
 TONE_SAMPLES = 4096
 
+# the period deck's cases, five held levels and then a step up and a step down about the middle one
+PERIOD_CASES = 7
+PERIOD_QUANTITIES = ["input", "out_2_uv", "vg_2_uv", "cv_2_uv", "out_3_uv", "vg_3_uv", "cv_3_uv"]
+STEP_FREE = 5e-3
+
 SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"^\s*(error\b|.*\bfailed!)", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -90,7 +97,42 @@ def simulate(name, folder, header, netlist):
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice {name} exited with {result.returncode}, see {folder / (name + '.log')}")
+    check_run(name, result.stdout)
     return result.stdout
+
+
+def check_run(name, text):
+    """A failed measure or an error in the log fails the run, since ngspice carries on after both."""
+    for line in text.splitlines():
+        if FAILURE.match(line):
+            raise BenchError(f"ngspice {name}: {line.strip()}")
+
+
+def summing_node(text):
+    """The summing node's charge and Cv's phase-1 level at each held level, and the charge's growth with the step."""
+    names = [f"{quantity}_{case}" for case in range(PERIOD_CASES) for quantity in PERIOD_QUANTITIES]
+    figures = read_figures(text, names)
+    cases = []
+    for case in range(PERIOD_CASES):
+        value = {quantity: figures[f"{quantity}_{case}"] for quantity in PERIOD_QUANTITIES}
+        sample = value["input"]
+        level = sample + 1e-6 * value["out_2_uv"]
+        phase1 = 1e-6 * value["cv_3_uv"]
+        charge = model.period_charge(level, 1e-6 * value["vg_2_uv"], 1e-6 * value["cv_2_uv"],
+                                     sample + 1e-6 * value["out_3_uv"], 1e-6 * value["vg_3_uv"], phase1, sample)
+        cases.append((level, sample - level, charge, phase1))
+
+    held = sorted(case for case in cases if abs(case[1]) < STEP_FREE)
+    stepped = [case for case in cases if abs(case[1]) >= STEP_FREE]
+    if len(held) < 3 or not stepped:
+        raise BenchError(f"the period deck gave {len(held)} held levels and {len(stepped)} steps")
+    levels, _, charges, phase1 = zip(*held)
+    node = model.SummingNode(levels, charges, phase1)
+
+    # least squares through zero of what the held levels leave unexplained
+    steps = np.array([step for _, step, _, _ in stepped])
+    residuals = np.array([charge - node.charge(level, 0.0) for level, _, charge, _ in stepped])
+    return model.SummingNode(levels, charges, phase1, float(steps @ residuals / (steps @ steps)))
 
 
 def extract(folder, loop_text, slew_text):
@@ -144,9 +186,11 @@ def main():
     loop_text = simulate("loop_gain", folder, header, netlist)
     slew_text = simulate("slew", folder, header, netlist)
     step_text = simulate("step", folder, header, netlist)
+    period_text = simulate("period", folder, header, netlist)
 
     opamp, crossover, gain_levels = extract(folder, loop_text, slew_text)
-    measured = read_figures(step_text, ["settle_rise_us", "settle_fall_us", "settle_us", "end_step_error_mv"])
+    node = summing_node(period_text)
+    measured = read_figures(step_text, ["settle_rise_us", "settle_fall_us", "settle_us"])
     alpha, xi, omega_n = opamp.closed_loop()
 
     rise = TIMER_LEAD + model.settling_time(opamp, STEP, ALLOWED_ERROR, rising=True)
@@ -154,14 +198,10 @@ def main():
     predicted = max(rise, fall)
     error_pct = 100.0 * (predicted * 1e6 - measured["settle_us"]) / measured["settle_us"]
 
-    # The step's end error, rising less falling, is charge that the summing node loses when it dips below
-    # VSS. The op-amp's parameters cannot show it, so the tone takes it from the transistors' step.
-    loss = model.ChargeLoss(measured["end_step_error_mv"] * 1e-3 / STEP)
-    samples = model.tone_samples(opamp, TONE_AMPLITUDE, TONE_CYCLES, TONE_SAMPLES, gain_levels, loss)
-    thd = model.harmonic_distortion(samples, TONE_CYCLES)
+    samples = model.tone_samples(opamp, TONE_AMPLITUDE, TONE_CYCLES, TONE_SAMPLES, gain_levels, node)
     np.savetxt(folder / "model_tone.txt", samples, header="output samples of the model's tone, V")
-    ideal = model.tone_samples(opamp, TONE_AMPLITUDE, TONE_CYCLES, TONE_SAMPLES, gain_levels)
-    thd_without_loss = model.harmonic_distortion(ideal, TONE_CYCLES)
+    harmonics = model.harmonic_levels(samples, TONE_CYCLES)
+    bare = model.tone_samples(opamp, TONE_AMPLITUDE, TONE_CYCLES, TONE_SAMPLES, gain_levels)
 
     figures = {
         "dc_gain_db": 20.0 * math.log10(opamp.dc_gain),
@@ -183,9 +223,16 @@ def main():
         "model_settle_us": predicted * 1e6,
         "transistor_settle_us": measured["settle_us"],
         "settle_error_pct": error_pct,
-        "loss_per_volt_ppm": loss.per_volt * 1e6,
-        "thd_without_loss_dbc": thd_without_loss,
-        "thd_dbc": thd,
+    }
+    for level, charge, phase1 in zip(node.levels, node.charges, node.phase1):
+        figures[f"charge_{round(100 * level):03d}_uv"] = charge * 1e6
+        figures[f"phase1_vg_{round(100 * level):03d}_uv"] = phase1 * 1e6
+    figures |= {
+        "charge_per_step_uv_per_v": node.charge_per_step * 1e6,
+        "thd_without_node_dbc": model.harmonic_distortion(bare, TONE_CYCLES),
+        "hd2_dbc": harmonics[2],
+        "hd3_dbc": harmonics[3],
+        "thd_dbc": model.harmonic_distortion(samples, TONE_CYCLES),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

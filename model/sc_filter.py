@@ -3,6 +3,7 @@
 import math
 import sys
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -224,10 +225,17 @@ def settling_time(opamp, step, allowed_error, rising=True):
 
 # Tone distortion
 #
-# Each period the charge balance gives y(n) = (C2 y(n-1) + C1 x(n)) / (C2 + C3), shortened by the finite loop
-# gain at that output level. Phase 2 starts with S6 joining C3's empty bottom plate to out, which pulls out down
-# by y(n-1) C3/(C3 + C_out) before the op-amp moves, so the op-amp settles that kick plus the sample's change
-# within phase 2, slewing first where it is larger than the linear range.
+# Over one period the charges on C1, C2, C3 and Cv balance at the summing node, except for the charge Q that
+# reaches it through the switches:
+#
+#     (C1 + C2 + C3) vg(n) - (C2 + C3) y(n) = C2 vg(n-1) - C2 y(n-1) - C1 x(n) + Cv (v1(n-1) - v1(n)) + Q(n)
+#
+# v1(n) is vg at the end of phase 1, which Cv takes away when S8 opens and brings back a period later. Both Q
+# and v1 depend on the level y(n-1) that out holds in phase 1, when the SAR reconnects and the top plates reset,
+# and Q also on the step x(n) - y(n-1). The op-amp's finite gain at that output level sets vg(n). Phase 2 starts
+# with S6 joining C3's empty bottom plate to out, which pulls out down by y(n-1) C3/(C3 + C_out) before the
+# op-amp moves, so the op-amp settles that kick plus the sample's change within phase 2, slewing first where it
+# is larger than the linear range.
 
 SAR_CAP = 10e-12
 OUT_PARASITIC = 0.2e-12
@@ -235,19 +243,67 @@ PHASE2_TIME = 4.93e-6
 INPUT_LEVEL = 0.9
 
 
-@dataclass(frozen=True)
-class ChargeLoss:
-    """Output lost per volt of rising step, taken from the transistors' integrate step.
+def period_charge(out_before, vg_before, cv_before, out_after, vg_after, cv_after, sample):
+    """Q of the balance above for one period, divided by C2 + C3, so in volts of out.
 
-    Charge leaves the summing node only while it dips below VSS, which a rising output causes, so a falling
-    step loses nothing here. The loss is taken as proportional to the step, which overstates it for the small
-    steps of a tone, since the leakage grows exponentially with the dip.
+    The arguments are the output and the summing node at the end of phase 2 before and after the period, Cv's
+    level held from each phase 1, and C1's sample.
+    """
+    values = (out_before, vg_before, cv_before, out_after, vg_after, cv_after, sample)
+    if not all(math.isfinite(value) for value in values):
+        raise ModelError(f"period charge needs finite voltages, got {values}")
+    charge = ((C1 + C2 + C3) * vg_after - (C2 + C3) * out_after - C2 * vg_before + C2 * out_before + C1 * sample
+              - CV * (cv_before - cv_after))
+    return charge / (C2 + C3)
+
+
+@dataclass(frozen=True)
+class SummingNode:
+    """Q and v1 against the held output level, as polynomials through the levels measured on the transistors.
+
+    charges holds Q/(C2 + C3) in volts at each level, phase1 holds v1, and Q grows by charge_per_step volts per
+    volt of step. A level beyond the measured ones by more than 2% of their span is an error.
     """
 
-    per_volt: float = 0.0
+    levels: tuple = ()
+    charges: tuple = ()
+    phase1: tuple = ()
+    charge_per_step: float = 0.0
 
-    def __call__(self, change):
-        return self.per_volt * max(change, 0.0)
+    def __post_init__(self):
+        levels = np.asarray(self.levels, dtype=float)
+        if not len(levels) == len(self.charges) == len(self.phase1):
+            raise ModelError("levels, charges and phase-1 levels must have the same length")
+        values = np.concatenate([levels, np.asarray(self.charges, dtype=float), np.asarray(self.phase1, dtype=float)])
+        if not np.all(np.isfinite(values)) or not math.isfinite(self.charge_per_step):
+            raise ModelError("summing-node figures hold nan or inf")
+        if len(levels) == 1 or np.any(np.diff(levels) <= 0.0):
+            raise ModelError(f"levels must be two or more and increasing, got {self.levels}")
+
+    @cached_property
+    def _charge_curve(self):
+        return np.polynomial.Polynomial.fit(self.levels, self.charges, len(self.levels) - 1)
+
+    @cached_property
+    def _phase1_curve(self):
+        return np.polynomial.Polynomial.fit(self.levels, self.phase1, len(self.levels) - 1)
+
+    def _checked(self, level):
+        low, high = self.levels[0], self.levels[-1]
+        margin = 0.02 * (high - low)
+        if not low - margin <= level <= high + margin:
+            raise ModelError(f"output level {level:.4g} V is outside the measured {low:g} V to {high:g} V")
+        return level
+
+    def charge(self, level, step):
+        if not self.levels:
+            return 0.0
+        return float(self._charge_curve(self._checked(level))) + self.charge_per_step * step
+
+    def phase1_level(self, level):
+        if not self.levels:
+            return 0.0
+        return float(self._phase1_curve(self._checked(level)))
 
 
 def gain_curve(levels, gains):
@@ -269,7 +325,7 @@ def settling_remainder(opamp, start, target, time, closed_loop):
     return math.copysign(linear, step) * float(settling_error(omega_n * (time - slewing), alpha, xi))
 
 
-def tone_samples(opamp, amplitude, cycles, count, gain_levels=None, loss=ChargeLoss(), settle_first=256):
+def tone_samples(opamp, amplitude, cycles, count, gain_levels=None, node=SummingNode(), settle_first=256):
     """Output samples of a coherent tone of cycles periods in count samples, after settle_first samples."""
     if count < 16 or not 0 < cycles < count // 2:
         raise ModelError(f"{cycles} cycles in {count} samples is not a usable coherent record")
@@ -278,17 +334,39 @@ def tone_samples(opamp, amplitude, cycles, count, gain_levels=None, loss=ChargeL
     kick_share = C3 / (C3 + SAR_CAP + OUT_PARASITIC)
 
     output = INPUT_LEVEL
+    phase1_before = node.phase1_level(output)
     samples = np.empty(count)
     for index in range(-settle_first, count):
         sample = INPUT_LEVEL + amplitude * math.sin(2.0 * math.pi * cycles * index / count)
-        balanced = (C2 * output + C1 * sample) / (C2 + C3)
+        phase1 = node.phase1_level(output)
+        charge = node.charge(output, sample - output)
+        balanced = (C2 * output + C1 * sample + CV * (phase1 - phase1_before)) / (C2 + C3) - charge
         loop_gain = opamp.beta * float(gain(balanced))
-        target = balanced / (1.0 + 1.0 / loop_gain) + loss(balanced - output)
+        target = balanced / (1.0 + 1.0 / loop_gain)
         start = output - kick_share * output
         output = target - settling_remainder(opamp, start, target, PHASE2_TIME, closed_loop)
+        phase1_before = phase1
         if index >= 0:
             samples[index] = output
     return samples
+
+
+def harmonic_levels(samples, cycles, orders=(2, 3, 4, 5)):
+    """Each harmonic against the fundamental in dBc, folded into the first Nyquist zone, from a coherent record."""
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if count < 16 or not np.all(np.isfinite(samples)):
+        raise ModelError("samples must be a finite record of at least 16 points")
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    if spectrum[cycles] <= 0.0:
+        raise ModelError("no fundamental in the record")
+    levels = {}
+    for order in orders:
+        index = abs((order * cycles + count // 2) % count - count // 2)
+        if index in (0, cycles):
+            raise ModelError(f"harmonic {order} folds onto DC or the fundamental")
+        levels[order] = 20.0 * math.log10(max(spectrum[index], 1e-15 * spectrum[cycles]) / spectrum[cycles])
+    return levels
 
 
 def harmonic_distortion(samples, cycles, harmonics=9):

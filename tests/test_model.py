@@ -115,15 +115,129 @@ def test_distortion_of_a_known_second_harmonic():
     assert model.harmonic_distortion(record, 41) == pytest.approx(-60.0, abs=0.01)
 
 
-def test_one_sided_loss_makes_even_harmonics():
-    amplifier = opamp(gbw=1.1e6, beta=0.63, omega0=2 * math.pi * 3.8e6, xi0=0.5, slew_rise=2e6, slew_fall=2e6)
-    clean = model.tone_samples(amplifier, 0.3, 41, 4096)
-    lossy = model.tone_samples(amplifier, 0.3, 41, 4096, loss=model.ChargeLoss(-3e-4))
-    spectrum = np.abs(np.fft.rfft(lossy - lossy.mean()))
+def test_harmonic_levels_in_both_orders():
+    index = np.arange(4096)
+    phase = 2 * math.pi * 41 * index / 4096
+    record = np.sin(phase) + 1e-4 * np.cos(2 * phase) + 2e-4 * np.sin(3 * phase)
 
-    assert model.harmonic_distortion(clean, 41) < -200.0
-    assert -110.0 < model.harmonic_distortion(lossy, 41) < -80.0
-    assert spectrum[82] > 10 * spectrum[123]
+    levels = model.harmonic_levels(record, 41)
+
+    assert levels[2] == pytest.approx(-80.0, abs=1e-6)
+    assert levels[3] == pytest.approx(20 * math.log10(2e-4), abs=1e-6)
+    with pytest.raises(model.ModelError):
+        model.harmonic_levels(np.sin(2 * math.pi * 4 * np.arange(16) / 16), 4, orders=(3,))
+    with pytest.raises(model.ModelError):
+        model.harmonic_levels(np.where(index == 7, np.nan, record), 41)
+
+
+# Summing node
+
+UNITS = 0.2e-12
+LEVELS = (0.6, 0.75, 0.9, 1.05, 1.2)
+
+
+def ideal_period(out_before, sample, charge=0.0, cv_before=0.0, cv_after=0.0):
+    """out at the end of phase 2 after one period with vg at zero, and charge in coulombs reaching vg."""
+    return (12 * UNITS * out_before + 10 * UNITS * sample + 12 * UNITS * (cv_after - cv_before) - charge) / (22 * UNITS)
+
+
+def test_period_without_charge_balances():
+    after = ideal_period(0.8, 0.95)
+
+    assert model.period_charge(0.8, 0.0, 0.0, after, 0.0, 0.0, 0.95) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_period_charge_of_one_femtocoulomb():
+    after = ideal_period(0.8, 0.95, charge=1e-15)
+    doubled = ideal_period(0.8, 0.95, charge=2e-15)
+
+    assert model.period_charge(0.8, 0.0, 0.0, after, 0.0, 0.0, 0.95) == pytest.approx(1e-15 / 4.4e-12, rel=1e-9)
+    assert model.period_charge(0.8, 0.0, 0.0, doubled, 0.0, 0.0, 0.95) == pytest.approx(2e-15 / 4.4e-12, rel=1e-9)
+
+
+def test_cv_exchange_is_no_charge():
+    # Cv brings -1 mV from the last phase 1 and leaves at +0.5 mV, which moves out and is not lost charge
+    after = ideal_period(0.8, 0.95, cv_before=-1e-3, cv_after=0.5e-3)
+
+    assert model.period_charge(0.8, 0.0, -1e-3, after, 0.0, 0.5e-3, 0.95) == pytest.approx(0.0, abs=1e-15)
+    assert model.period_charge(0.8, 0.0, 0.5e-3, after, 0.0, -1e-3, 0.95) == pytest.approx(
+        -2 * 12 * 1.5e-3 / 22, rel=1e-9)
+
+
+def test_summing_node_offset_of_the_op_amp_is_no_charge():
+    # vg sits at the offset through the whole period, which the balance carries as C1 + C3 times it
+    offset = 0.2e-3
+    after = 0.95 + (10 + 10) / 10 * offset
+    before = 0.95 + (10 + 10) / 10 * offset
+
+    assert model.period_charge(before, offset, offset, after, offset, offset, 0.95) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_summing_node_passes_through_its_levels():
+    charges = (1e-6, 2e-6, 0.0, -3e-6, 5e-6)
+    held = (-5e-4, -4e-4, -3e-4, -2e-4, 1e-4)
+    node = model.SummingNode(LEVELS, charges, held, 2e-6)
+
+    assert [node.charge(level, 0.0) for level in LEVELS] == pytest.approx(charges, abs=1e-15)
+    assert [node.phase1_level(level) for level in LEVELS] == pytest.approx(held, abs=1e-15)
+    assert node.charge(0.9, 0.04) == pytest.approx(0.08e-6, abs=1e-15)
+
+
+@pytest.mark.parametrize("levels, charges, held, per_step", [
+    ((0.6, 0.9, 0.9), (0, 0, 0), (0, 0, 0), 0.0),
+    ((1.2, 0.9, 0.6), (0, 0, 0), (0, 0, 0), 0.0),
+    ((0.6, 0.9, 1.2), (0, 0), (0, 0, 0), 0.0),
+    ((0.6, 0.9, 1.2), (0, float("nan"), 0), (0, 0, 0), 0.0),
+    ((0.6, 0.9, 1.2), (0, 0, 0), (0, 0, 0), float("inf")),
+    ((0.9,), (0,), (0,), 0.0),
+])
+def test_garbled_summing_node_fails(levels, charges, held, per_step):
+    with pytest.raises(model.ModelError):
+        model.SummingNode(levels, charges, held, per_step)
+
+
+def test_level_outside_the_measured_ones_fails():
+    node = model.SummingNode((0.6, 0.9, 1.2), (0.0, 0.0, 0.0), (0.0, 0.0, 0.0))
+
+    assert node.charge(1.205, 0.0) == 0.0
+    with pytest.raises(model.ModelError):
+        node.charge(1.25, 0.0)
+    with pytest.raises(model.ModelError):
+        node.phase1_level(0.5)
+
+
+def second_harmonic(samples):
+    return model.harmonic_levels(samples, 41)[2]
+
+
+def fundamental_at_out():
+    omega = 2 * math.pi * 41 / 4096
+    return 0.3 * (10 / 22) / abs(1 - 12 / 22 * np.exp(-1j * omega))
+
+
+def test_square_law_charge_gives_its_second_harmonic():
+    # q = a (y - 0.9)^2 each period reaches out through -1/(1 - p z^-1)
+    amplitude = fundamental_at_out()
+    response = 1 / abs(1 - 12 / 22 * np.exp(-2j * 2 * math.pi * 41 / 4096))
+    curve = [(level - 0.9) ** 2 for level in LEVELS]
+    nodes = [model.SummingNode(LEVELS, [scale * value for value in curve], [0.0] * 5) for scale in (1e-4, 2e-4)]
+    tones = [model.tone_samples(opamp(), 0.3, 41, 4096, node=node) for node in nodes]
+
+    expected = 20 * math.log10(1e-4 * amplitude / 2 * response)
+    assert second_harmonic(tones[0]) == pytest.approx(expected, abs=0.05)
+    assert second_harmonic(tones[1]) - second_harmonic(tones[0]) == pytest.approx(6.02, abs=0.05)
+
+
+def test_cv_carries_the_change_of_its_phase1_level():
+    # v1 = c (y - 0.9)^2 reaches out as Cv/(C2 + C3) (1 - z^-1)/(1 - p z^-1), a high-pass
+    amplitude = fundamental_at_out()
+    second = np.exp(-2j * 2 * math.pi * 41 / 4096)
+    response = 12 / 22 * abs(1 - second) / abs(1 - 12 / 22 * second)
+    node = model.SummingNode(LEVELS, [0.0] * 5, [1e-3 * (level - 0.9) ** 2 for level in LEVELS])
+
+    samples = model.tone_samples(opamp(), 0.3, 41, 4096, node=node)
+
+    assert second_harmonic(samples) == pytest.approx(20 * math.log10(1e-3 * amplitude / 2 * response), abs=0.05)
 
 
 def test_ktc_noise_of_c1_and_c3():
@@ -172,3 +286,67 @@ def test_deck_takes_the_corner_cells(tmp_path):
     (tmp_path / "bare.sp").write_text("* title\nv1 a 0 1\n.end\n")
     with pytest.raises(bench.BenchError):
         bench.deck_for(tmp_path / "bare.sp", "h", "n")
+
+
+# Period deck
+
+PERIOD_HELD = [0.6, 0.75, 0.9, 1.05, 1.2, 0.9, 0.9]
+PERIOD_STEPS = [0.0, 0.0, 0.0, 0.0, 0.0, 0.04, -0.04]
+
+
+def period_log(charge, phase1, per_step, steps=PERIOD_STEPS, offset=1.5e-4):
+    """The period deck's printout for a summing node whose charge and phase-1 level follow the given functions."""
+    lines = []
+    for case, (level, step) in enumerate(zip(PERIOD_HELD, steps)):
+        sample = level + step
+        held = phase1(level)
+        after = (32 * offset - 12 * offset + 12 * level + 10 * sample
+                 - 22 * (charge(level) + per_step * step)) / 22
+        values = {"input": sample, "out_2_uv": 1e6 * (level - sample), "vg_2_uv": 1e6 * offset,
+                  "cv_2_uv": 1e6 * held, "out_3_uv": 1e6 * (after - sample), "vg_3_uv": 1e6 * offset,
+                  "cv_3_uv": 1e6 * held}
+        lines += [f"{name}_{case} = {value:.10e}" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def charge_curve(level):
+    return 2e-6 + 30e-6 * (level - 0.9) ** 2
+
+
+def phase1_curve(level):
+    return -5e-4 + 2e-4 * max(level - 0.9, 0.0) ** 2
+
+
+def test_summing_node_from_the_period_deck():
+    node = bench.summing_node(period_log(charge_curve, phase1_curve, 12e-6))
+
+    assert node.levels == pytest.approx((0.6, 0.75, 0.9, 1.05, 1.2), abs=1e-9)
+    assert node.charges == pytest.approx([charge_curve(level) for level in node.levels], abs=1e-11)
+    assert node.phase1 == pytest.approx([phase1_curve(level) for level in node.levels], abs=1e-11)
+    assert node.charge_per_step == pytest.approx(12e-6, rel=1e-3)
+
+
+def test_step_cases_in_either_order():
+    swapped = [0.0, 0.0, 0.0, 0.0, 0.0, -0.04, 0.04]
+    node = bench.summing_node(period_log(charge_curve, phase1_curve, -6e-6, steps=swapped))
+
+    assert node.charge_per_step == pytest.approx(-6e-6, rel=1e-3)
+
+
+def test_period_deck_with_a_case_missing_fails():
+    text = period_log(charge_curve, phase1_curve, 0.0)
+
+    with pytest.raises(bench.BenchError):
+        bench.summing_node("\n".join(line for line in text.splitlines() if not line.startswith("cv_3_uv_4 ")))
+    with pytest.raises(bench.BenchError):
+        bench.summing_node(text.replace("vg_2_uv_2 = ", "vg_2_uv_2 = x"))
+
+
+def test_failed_measure_fails_the_run():
+    text = (CASES / "model_period_failed.log").read_text()
+
+    with pytest.raises(bench.BenchError, match="failed"):
+        bench.check_run("period", text)
+    bench.check_run("period", "end_rise_error_mv = -0.106127\nerror_rise = 1\n")
+    with pytest.raises(bench.BenchError):
+        bench.check_run("period", "Error: no such vector out_3\n")
