@@ -256,6 +256,42 @@ checked by hand before it was built. Findings 30 and 32 concern the biquad, whic
        Miller capacitors, each a recorded attempt (``doc/failures.md``). The output noise fell from 417.5 to
        183.4 uVrms at tt, and the row stays listed at about 1.5 times its limit.
      - noise bench at every corner, ``make noise-split``, ``signoff/pending``
+   * - 24
+     - The buffer row was measured with the SAR idle, though the interface lets it convert in buffer mode.
+       With the SAR converting, the pin at the end of phase 2 was -0.25 to +0.02 mV from out.
+     - The buffer row judged a milder case than the datasheet allows
+     - The buffer bench loads the SAR converting and reconnecting from the far end every period, and reads the
+       pin against out just before two rising clk edges, printing a figure only when the two agree.
+     - buffer_error row at every corner (-0.255 to +0.002 mV in the CI run)
+   * - 25
+     - The output is vin + 2 Vos, and the offset row allows about +-4.4 mV at 3 sigma at ss_hot, while the
+       datasheet gave the nominal die's DC error alone (0.82 to 0.92 mV).
+     - DC error understated
+     - A DC bench (``benches/dc_level.sp``) judges the output's DC error over the 40 mismatch runs at ss_hot
+       (mean and 3 sigma, within twice the 10 mV offset limit) and at every corner, and the datasheet gives
+       the spread.
+     - output_dc_error and output_dc_error_mismatch rows (1.25 to 1.56 mV nominal, -4.65 to +7.66 mV over the 40 runs, in the CI run)
+   * - 26
+     - The modes bench runs at every corner for the release row, but its failure count was a row at tt only.
+     - A failed mode at another corner would pass
+     - A row on the failure count with no corners key, beside the locked one.
+     - modes_every_corner row
+   * - 27
+     - The hold-walk SAR reconnected from 0.65 V every period, whose small loss offset the hot droop, so the
+       row read 0.05 to 0.15 mV where a SAR near the held level gives about 0.5 mV.
+     - Two errors cancelled in the walk row
+     - Four cases, hold and buffer mode with the SAR from the far end and precharged to the held level, the
+       largest judged. hold_walk joined ``make crossings``.
+     - hold_walk row at every corner (0.12 to 0.57 mV in the CI run, 0.65 mV at sf 85 C 1.62 V), ``doc/crossings.md``
+   * - 28
+     - The model's THD was about 25 dB better than a 2000-sample transistor tone (-77.3 dBc at ss_hot),
+       because it left out the level-dependent charge lost at vg.
+     - The model's distortion figure was not credible
+     - The model takes the summing node's charge per period, and Cv's phase-1 level, against the held output level
+       and the step from one period of the transistor filter at five levels (``benches/model/period_charge.sp``),
+       at the same corner. Its THD went from -102.7 to -92.5 dBc at worst. A long tone's harmonics are recorded
+       outside CI.
+     - ``make long-tone`` (``doc/long_tone.md``), thd row
    * - 29
      - A long-NMOS filter on nbias has almost no gate drive at ss_cold, starts stage 2 45 us or more after the
        ramp, and adds its own noise, while the start-up row watches only ibias.
@@ -267,7 +303,16 @@ checked by hand before it was built. Findings 30 and 32 concern the biquad, whic
      - The noise row needs about 145 uA of op-amp current, 270 uW, at fixed settling, and scaling gm2 with Cc2
        moves the pole pair's damping unless gm3 follows.
      - The row can't be met within the power row
-     - The free step first, then power up to 200 uW at tt (195 uW on the schematic). Stage 3's gm3 stays far
+     - The free step first, then power up to 200 uW at tt (194 uW in the CI run). Stage 3's gm3 stays far
        above the (k - 1) gm2 the damping needs, and the arithmetic and the best figure stay with the pending
        row.
      - power, phase_margin and loop_stability rows, ``design/opamp_sizing.md``
+   * - -
+     - corner.sp and tone.sp, and loop.sp and loop_test_pin.sp, repeated one deck each, and the whole-filter
+       decks repeated their preamble.
+     - Upkeep
+     - Shared fragments under ``benches/`` (``whole_filter.inc``, ``sar_converting.inc``, ``tone_record.inc``,
+       ``unity_loop.inc``). The locked rows name the corner, tone, loop and loop_test_pin benches, and a bench
+       entry carries no parameter, so those stay four short decks.
+     - corner, tone, power, modes and loop gave the same figures at tt before and after the change, and
+       loop_test_pin the same but for 5 pV of its ringing figure
