@@ -189,8 +189,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="build/signoff/sc_filter of the run")
     parser.add_argument("name", help="the run's name, printed on its plots")
-    parser.add_argument("--response", nargs=2, metavar=("RUN", "NAME"), required=True,
-                        help="build/signoff/sc_filter.sim.tone of a `make response` run, and its name")
+    parser.add_argument("--response", nargs=2, metavar=("RUN", "NAME"),
+                        help="build/signoff/sc_filter.sim.tone of a `make response` run, and its name; "
+                             "without it the response plot is left as it is")
     parser.add_argument("--spectrum-corner", default="ss_hot")
     parser.add_argument("--table", action="store_true", help="print the electrical table as well")
     arguments = parser.parse_args()
@@ -199,7 +200,8 @@ def main():
         print(electrical_table(arguments.run))
 
     settling_plot(arguments.run, arguments.name, ROOT / "doc/datasheet_settling.png")
-    response_plot(Path(arguments.response[0]), arguments.response[1], ROOT / "doc/datasheet_response.png")
+    if arguments.response:
+        response_plot(Path(arguments.response[0]), arguments.response[1], ROOT / "doc/datasheet_response.png")
     spectrum_plot(arguments.run, arguments.name, ROOT / "doc/datasheet_spectrum.png", arguments.spectrum_corner)
     mismatch_plot(arguments.run, arguments.name, ROOT / "doc/datasheet_mismatch.png")
 

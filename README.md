@@ -122,44 +122,50 @@ window is 0.13 to 0.29 ns (`signoff sim benches/crossings.toml retime_hold` at c
 ## Results
 
 The table below is `build/signoff/sc_filter/spec/table.md` from the CI run (`.ci/run` on a clean clone with an
-empty HOME, 631 s) of commit 546ba38, with its Status column reworded to say what was simulated. Every bench
-of the filter simulates the C-only extraction of the drawn op-amp core, and the other blocks as schematics with
-estimated wire loads. Signoff's own status reads "on the schematic" for all of them, because the configuration
-mixes the two. The clock generator's rows involve no op-amp, the controller's rows come from Icarus and the
-stock flow, and the model's rows compare the model with the extracted op-amp at the same corner. The op-amp
-alone is signed off in `signoff/opamp.toml`, with zero DRC errors in KLayout and Magic, an LVS match and an
-extracted phase margin of 66.4 degrees at worst (fs_hot). Both configurations ended SIGNOFF PASS in that run,
-and all six fault entries were caught. They plant five faults: three in the op-amp's circuit (the starved stage
-3, which moves the model's slew rate, is judged on both the settling and the model rows), one in its layout and
-one in the controller. The core takes 9,414 um² and its extraction adds 716 fF of
-wiring capacitance (`doc/opamp_layout.png`, drawn by `layout/opamp.py`). The noise estimate is a stretch row
-and stays listed in `signoff/pending` with its figures. `doc/datasheet.md` gives the same results for users.
+empty HOME, 1,325 s while two long tones ran beside it) of commit 68e3e8a, with its Status column reworded to say
+what was simulated. Every bench of the filter simulates the C-only extraction of the drawn op-amp core, and the
+other blocks as schematics with estimated wire loads. Signoff's own status reads "on the schematic" for all of
+them, because the configuration mixes the two. The clock generator's rows involve no op-amp, the controller's rows
+come from Icarus and the stock flow, and the model's rows compare the model with the extracted op-amp at the same
+corner. The op-amp alone is signed off in `signoff/opamp.toml`, with zero DRC errors in KLayout and Magic, an LVS
+match and an extracted phase margin of 66.1 degrees at worst (fs_hot). Both configurations ended SIGNOFF PASS in
+that run, and all six fault entries were caught. They plant five faults: three in the op-amp's circuit (the
+starved stage 3, which moves the model's slew rate, is judged on both the settling and the model rows), one in
+its layout and one in the controller. The core takes 15,184 um² and its extraction adds 1,213 fF of wiring
+capacitance (`doc/opamp_layout.png`, drawn by `layout/opamp.py`). The noise estimate is a stretch row and stays
+listed in `signoff/pending` with its figures. `doc/datasheet.md` gives the same results for users.
+
+Against the CI run of commit 546ba38, before the op-amp was resized for noise, the output noise fell from 344.7
+to 448.9 uVrms over the corners to 148.8 to 198.2 uVrms, and the power rose from 125.0 to 194.0 uW. The worst
+settling moved from 1.985 to 1.978 us, and over the 40 mismatch runs from 2.083 to 2.075 us. The buffer row now
+has the SAR converting, the hold walk has its case with the SAR near the held level, and the output's DC level is
+judged over the mismatch runs as well.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 0.05% settling of a 0.65 V to 1.15 V output step into 10 pF, integrate-phase feedback | at most 2.5 | 1.9851 | us | ss_hot | 1.0711 | 1.9851 | met, op-amp extracted |
-| 0.05% settling, every one of 40 fixed-seed mismatch runs | at most 2.5 | 2.0834 | us | ss_hot sample 26 | 1.9199 | 2.0834 | met, op-amp extracted |
-| open-loop DC gain | at least 80 | 107.52 | dB | fs_hot | 107.52 | 109.68 | met, op-amp extracted |
-| phase margin in unity gain with 10 pF | at least 55 | 66.362 | deg | fs_hot | 66.362 | 67.88 | met, op-amp extracted |
-| phase margin in unity gain with 10 pF and the test-pin network attached | at least 55 | 66.019 | deg | fs_hot | 66.019 | 67.476 | met, op-amp extracted |
-| untrimmed input offset, mean magnitude plus three sigma of 40 runs | at least -10, at most 10 | -4.3704 | mV | ss_hot, 3sigma of 40 samples | -4.3704 | 4.3122 | met, op-amp extracted |
-| bias start-up after a 10 us supply ramp | at most 20 | 10.61 | us | ss_cold | 10.33 | 10.61 | met, op-amp extracted |
-| corner frequency from a tone's gain | at least 9.6, at most 10.4 | 9.9572 | kHz | tt | 9.9572 | 9.9572 | met, op-amp extracted |
-| gain of a 1 kHz, 0.5 Vpp tone over two periods against the ideal filter | at least -1, at most 1 | 0.017299 | % | ss_hot | 0.0031551 | 0.017299 | met, op-amp extracted |
-| settled test-pin voltage against the output node in buffer mode | at least -1, at most 1 | 0.352 | mV | ff_cold | 0.235 | 0.352 | met, op-amp extracted |
-| supply power while filtering | at most 220 | 125.01 | uW | tt | 125.01 | 125.01 | met, op-amp extracted |
+| 0.05% settling of a 0.65 V to 1.15 V output step into 10 pF, integrate-phase feedback | at most 2.5 | 1.9778 | us | ss_hot | 1.0318 | 1.9778 | met, op-amp extracted |
+| 0.05% settling, every one of 40 fixed-seed mismatch runs | at most 2.5 | 2.0753 | us | ss_hot sample 5 | 1.9109 | 2.0753 | met, op-amp extracted |
+| open-loop DC gain | at least 80 | 113.12 | dB | fs_hot | 113.12 | 119.7 | met, op-amp extracted |
+| phase margin in unity gain with 10 pF | at least 55 | 66.061 | deg | fs_hot | 66.061 | 70.436 | met, op-amp extracted |
+| phase margin in unity gain with 10 pF and the test-pin network attached | at least 55 | 65.769 | deg | fs_hot | 65.769 | 70.18 | met, op-amp extracted |
+| untrimmed input offset, mean magnitude plus three sigma of 40 runs | at least -10, at most 10 | 4.0761 | mV | ss_hot, 3sigma of 40 samples | -2.925 | 4.0761 | met, op-amp extracted |
+| bias start-up after a 10 us supply ramp | at most 20 | 10.61 | us | ss_cold | 10.348 | 10.61 | met, op-amp extracted |
+| corner frequency from a tone's gain | at least 9.6, at most 10.4 | 9.9575 | kHz | tt | 9.9575 | 9.9575 | met, op-amp extracted |
+| gain of a 1 kHz, 0.5 Vpp tone over two periods against the ideal filter | at least -1, at most 1 | 0.011063 | % | ff_cold | 0.002529 | 0.011063 | met, op-amp extracted |
+| settled test-pin voltage against the output node in buffer mode | at least -1, at most 1 | -0.255 | mV | ff_cold | -0.255 | 0.002 | met, op-amp extracted |
+| supply power while filtering | at most 220 | 194.02 | uW | tt | 194.02 | 194.02 | met, op-amp extracted |
 | checks failed while the whole filter is loaded serially with each of its four modes | at most 0 | 0 |  | tt | 0 | 0 | met, op-amp extracted |
-| model's settling time against the transistors' at the same corner | at least -15, at most 15 | -7.3785 | % | ss_hot | -7.3785 | 0.35629 | met, op-amp extracted |
-| THD of 0.6 Vpp at 1 kHz over 4096 samples, from the model | at most -66 | -102.66 | dBc | ss_hot | -117.11 | -102.66 | met, op-amp extracted (stretch) |
-| integrated output noise, estimated from .noise plus kT/C | at most 120 | 448.91 | uV | fs_hot | 344.72 | 448.91 | missed, op-amp extracted (stretch) |
+| model's settling time against the transistors' at the same corner | at least -15, at most 15 | 6.3627 | % | ff_cold | -4.9955 | 6.3627 | met, op-amp extracted |
+| THD of 0.6 Vpp at 1 kHz over 4096 samples, from the model | at most -66 | -92.501 | dBc | fs_hot | -97.998 | -92.501 | met, op-amp extracted (stretch) |
+| integrated output noise, estimated from .noise plus kT/C | at most 120 | 198.2 | uV | fs_hot | 148.83 | 198.2 | missed, op-amp extracted (stretch) |
 | failed checks of the controller's self-checking bench in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
 | controller outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
 | routing, DRC and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met, stock flow |
 | worst setup slack over the slow and fast corners | at least 0 | 4999.4 | ns | tt | 4999.4 | 4999.4 | met, stock flow |
 | worst hold slack over the slow and fast corners | at least 0 | 0.166 | ns | tt | 0.166 | 0.166 | met, stock flow |
-| change of the held output when the SAR reconnects its 10 pF in phase 1 from the far end of the output range | at most 1 | 0.006 | mV | ss_hot | 0 | 0.006 | met, op-amp extracted |
-| peak-to-peak output 6 us after a 10 mV unity-gain step with 10 pF, which an oscillating inner loop fails | at most 1 | 8.3979e-07 | mV | ff_cold | 6.9564e-09 | 8.3979e-07 | met, op-amp extracted |
-| the same step with the test-pin network attached | at most 1 | 9.5831e-06 | mV | ss_hot | 5.4018e-06 | 9.5831e-06 | met, op-amp extracted |
+| change of the held output when the SAR reconnects its 10 pF in phase 1 from the far end of the output range | at most 1 | 0.003 | mV | ss_hot | 0.0002 | 0.003 | met, op-amp extracted |
+| peak-to-peak output 6 us after a 10 mV unity-gain step with 10 pF, which an oscillating inner loop fails | at most 1 | 0.00011865 | mV | ss_hot | 1.4812e-05 | 0.00011865 | met, op-amp extracted |
+| the same step with the test-pin network attached | at most 1 | 0.00011879 | mV | ss_hot | 1.3569e-05 | 0.00011879 | met, op-amp extracted |
 | least lead of an early phase over its late phase, over every edge | at least 5 | 7.3293 | ns | ff_cold | 7.3293 | 25.719 | met on the schematic |
 | least non-overlap between the two phase families, over every edge | at least 5 | 7.6718 | ns | ff_cold | 7.6718 | 29.678 | met on the schematic |
 | highest phase-2 level while hold is set, from the edge that enters hold to the half period after its release | at most 0.2 | 0.010534 | V | ss_cold | 0.0010223 | 0.010534 | met on the schematic |
@@ -167,14 +173,18 @@ and stays listed in `signoff/pending` with its figures. `doc/datasheet.md` gives
 | largest non-overlap between the two phase families | at most 100 | 32.887 | ns | ss_cold | 8.3827 | 32.887 | met on the schematic |
 | highest level on an input-select line that must stay off while the references swap | at most 0.2 | 0.011304 | V | ff_cold | 0.0074573 | 0.011304 | met on the schematic |
 | shortest phase-2 pulse, which the settling budget needs whole | at least 4500 | 4935.7 | ns | ss_hot | 4935.7 | 4982.3 | met on the schematic |
-| first sample after buffer and hold modes, against charge balance on the held output | at least -5, at most 5 | 0.83404 | mV | ff_cold | 0.27058 | 0.83404 | met, op-amp extracted |
+| first sample after buffer and hold modes, against charge balance on the held output | at least -5, at most 5 | 0.57702 | mV | ff_cold | 0.038409 | 0.57702 | met, op-amp extracted |
+| checks failed while the whole filter is loaded serially with each of its four modes, at every corner | at most 0 | 0 |  | tt | 0 | 0 | met, op-amp extracted |
 | clock generator's average supply current over three periods of normal operation, which off-state leakage would raise | at most 1 | 0.24832 | uA | fs_hot | 0.1028 | 0.24832 | met on the schematic |
-| walk of the held output over 40 periods in hold and in buffer mode, with the SAR reconnecting from the far end of the output range every period | at most 1 | 0.145 | mV | ss_cold | 0.053 | 0.145 | met, op-amp extracted |
-| THD of the transistor filter's samples of a 1 kHz, 0.5 Vpp tone over two periods | at most -66 | -81.322 | dBc | ss_hot | -93.343 | -81.322 | met, op-amp extracted |
-| DC level of the tone's samples against the input's 0.9 V | at least -5, at most 5 | 0.91643 | mV | ss_hot | 0.82125 | 0.91643 | met, op-amp extracted |
-| end error of the rising step against charge balance, less that of the falling step | at least -0.25, at most 0.25 | -0.17296 | mV | ss_hot | -0.17296 | -0.025064 | met, op-amp extracted |
+| largest walk of the held output over 40 periods in hold and in buffer mode, with the SAR reconnecting every period from the far end of the output range or from the held level | at most 1 | 0.572 | mV | ss_cold | 0.117 | 0.572 | met, op-amp extracted |
+| THD of the transistor filter's samples of a 1 kHz, 0.5 Vpp tone over two periods | at most -66 | -84.269 | dBc | ss_cold | -95.659 | -84.269 | met, op-amp extracted |
+| DC level of the tone's samples against the input's 0.9 V | at least -5, at most 5 | 1.5476 | mV | ss_cold | 1.254 | 1.5476 | met, op-amp extracted |
+| settled output against a 0.9 V DC input | at least -20, at most 20 | 1.5565 | mV | ss_cold | 1.2505 | 1.5565 | met, op-amp extracted |
+| settled output against a 0.9 V DC input, mean plus and minus three sigma of 40 runs | at least -20, at most 20 | 7.663 | mV | ss_hot, 3sigma of 40 samples | -4.6515 | 7.663 | met, op-amp extracted |
+| end error of the rising step against charge balance, less that of the falling step | at least -0.25, at most 0.25 | -0.12457 | mV | fs_hot | -0.12457 | 0.010946 | met, op-amp extracted |
 | thermal noise density of a lone res_high_po against sqrt(4kTR), which a noiseless resistor model fails | at least 0.8, at most 1.25 | 1 |  | tt | 1 | 1 | met, kit resistor alone |
 | latest hold-line change after a rising clk edge that the clock generator still takes at that edge, on a 100 ps vernier, which the controller's minimum output delay of 0.5 ns must clear | at most 0.4 | 0.295 | ns | ss_cold | 0.1223 | 0.295 | met on the schematic |
+| op-amp supply current within 1% of its final value after a 10 us supply ramp, which a slow filter on a bias line would delay | at most 20 | 16.602 | us | ss_cold | 12.708 | 16.602 | met, op-amp extracted |
 
 `make crossings` ran each block's shortest bench, and the hold walk, at seven crossings of the ranges at commit
 ab9933a (`doc/crossings.md`). Every row holds there except the step-dependent end error, which reaches -0.62 to

@@ -73,45 +73,52 @@ sampling vin in hold and buffer modes, so the first sample after test_en falls i
 held value.
 
 A held output is kept by C2 alone. At 85 C it moves by up to 1.29 mV/ms (ff, 1.62 V), so a hold stays within
-1 mV for 0.78 ms (`make droop` at commit 04f3395). In the same modes the SAR may keep converting, and 40 such
-periods move the held output by at most 0.145 mV.
+1 mV for 0.78 ms (`make droop` at commit 04f3395, before the op-amp was resized for noise). In the same modes
+the SAR may keep converting, and 40 such periods move the held output by at most 0.57 mV over the CI corners and
+0.65 mV at sf 85 C 1.62 V, with the SAR reconnecting from either end of the range or from the held level.
 
 ## Electrical characteristics
 
 Over the five CI corners: typical (tt, 1.8 V, 27 C), ss at 1.62 V and 85 C and at 1.62 V and −40 C (both with
 high R and C), ff at 1.98 V and −40 C (low R and C), and fs at 1.62 V and 85 C. The op-amp core is simulated
 from its extracted layout and the other blocks from their schematics with estimated wire loads. The SAR's
-10 pF is on out and the tester's 100 pF on the test pin. Figures are from the CI run of commit 546ba38, and the table was printed from its
+10 pF is on out and the tester's 100 pF on the test pin. Figures are from the CI run of commit 68e3e8a, and the table was printed from its
 `spec/values.csv` by `doc/plot_datasheet.py --table`. Typical is tt.
 
 | Parameter | Conditions | Least | Typical | Greatest | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Settling to 0.05%, 0.5 V step | 10 pF, integrate phase | 1.071 | 1.453 | 1.985 | us | at most 2.5 |
-| Settling, 40 mismatch runs | ss_hot | 1.92 |  | 2.083 | us | at most 2.5 |
-| Open-loop DC gain | out 0.65 V to 1.15 V, least | 107.5 | 109.2 | 109.7 | dB | at least 80 |
-| Phase margin | unity gain, 10 pF | 66.36 | 66.81 | 67.88 | deg | at least 55 |
-| Phase margin with the test pin | unity gain, 10 pF, 100 pF pin | 66.02 | 66.44 | 67.48 | deg | at least 55 |
-| Input offset, mean and 3 sigma | ss_hot, 40 runs | -4.37 |  | 4.312 | mV | -10 to 10 |
-| Bias start-up | 10 us supply ramp | 10.33 | 10.47 | 10.61 | us | at most 20 |
-| Corner frequency | from the 10 kHz tone's gain | 9.957 | 9.957 | 9.957 | kHz | 9.6 to 10.4 |
-| 1 kHz gain against ideal | 0.5 Vpp | 0.003155 | 0.006618 | 0.0173 | % | -1 to 1 |
-| THD of the 1 kHz tone | 0.5 Vpp, 200 samples | -93.34 | -93.34 | -81.32 | dBc | at most -66 |
-| Output DC level against input | 0.9 V input | 0.8213 | 0.8213 | 0.9164 | mV | -5 to 5 |
-| Test pin against out | buffer mode, 100 pF | 0.235 | 0.305 | 0.352 | mV | -1 to 1 |
-| Held output walk | 40 periods, SAR converting | 0.053 | 0.108 | 0.145 | mV | at most 1 |
-| SAR reconnection kick | from the far end of the range | 0 | 0.001 | 0.006 | mV | at most 1 |
-| Supply power | filtering | 125 | 125 | 125 | uW | at most 220 |
+| Settling to 0.05%, 0.5 V step | 10 pF, integrate phase | 1.032 | 1.423 | 1.978 | us | at most 2.5 |
+| Settling, 40 mismatch runs | ss_hot | 1.911 |  | 2.075 | us | at most 2.5 |
+| Open-loop DC gain | out 0.65 V to 1.15 V, least | 113.1 | 117.7 | 119.7 | dB | at least 80 |
+| Phase margin | unity gain, 10 pF | 66.06 | 67.49 | 70.44 | deg | at least 55 |
+| Phase margin with the test pin | unity gain, 10 pF, 100 pF pin | 65.77 | 67.21 | 70.18 | deg | at least 55 |
+| Input offset, mean and 3 sigma | ss_hot, 40 runs | -2.925 |  | 4.076 | mV | -10 to 10 |
+| Bias start-up | 10 us supply ramp | 10.35 | 10.47 | 10.61 | us | at most 20 |
+| Op-amp start-up, supply current within 1% | 10 us supply ramp | 12.71 | 14.16 | 16.6 | us | at most 20 |
+| Corner frequency | from the 10 kHz tone's gain | 9.958 | 9.958 | 9.958 | kHz | 9.6 to 10.4 |
+| 1 kHz gain against ideal | 0.5 Vpp | 0.002529 | 0.008036 | 0.01106 | % | -1 to 1 |
+| THD of the 1 kHz tone | 0.5 Vpp, 200 samples | -95.66 | -92.23 | -84.27 | dBc | at most -66 |
+| Output DC level against input | 0.9 V input | 1.254 | 1.346 | 1.548 | mV | -5 to 5 |
+| Output DC level, mean and 3 sigma | ss_hot, 40 runs, 0.9 V input | -4.652 |  | 7.663 | mV | -20 to 20 |
+| Test pin against out | buffer mode, 100 pF, SAR converting | -0.255 | -0.222 | 0.002 | mV | -1 to 1 |
+| Held output walk | 40 periods, SAR back from either end | 0.117 | 0.134 | 0.572 | mV | at most 1 |
+| SAR reconnection kick | from the far end of the range | 0.0002 | 0.0003 | 0.003 | mV | at most 1 |
+| Supply power | filtering | 194 | 194 | 194 | uW | at most 220 |
 | Clock generator current | normal operation | 0.1028 | 0.1276 | 0.2483 | uA | at most 1 |
-| Model against transistors, settling | same corner | -7.378 | -2.83 | 0.3563 | % | -15 to 15 |
-| THD from the model | 0.6 Vpp, 4096 samples | -117.1 | -109.3 | -102.7 | dBc | at most -66 |
-| Output noise estimate | .noise plus kT/C | 344.7 | 417.5 | 448.9 | uV | at most 120 |
+| Model against transistors, settling | same corner | -4.995 | 1.549 | 6.363 | % | -15 to 15 |
+| THD from the model | 0.6 Vpp, 4096 samples | -98 | -97.91 | -92.5 | dBc | at most -66 |
+| Output noise estimate | .noise plus kT/C | 148.8 | 183.4 | 198.2 | uV | at most 120 |
 
 The model's row compares its predicted settling time with the transistors' at the same corner. The model's
 THD and the noise estimate are stretch figures, not limits. The model's THD counts the op-amp's finite gain
-over the output range, each period's slewing and settling, and the summing node's charge loss taken from the
-transistors' step. It is far below the transistor tone's THD (−81 dBc at worst), whose 200 samples at ss_hot put
-harmonic and other bins alike between about −85 and −120 dBc. The noise is an estimate from .noise in each phase
-plus the kT/C of C1 and C3, because ngspice has no periodic noise analysis.
+over the output range, each period's slewing and settling, and the charge that the summing node gains or loses
+each period against the held level and the step, taken from one period of the transistor filter at five levels
+at the same corner. The noise is an estimate from .noise in each phase plus the kT/C of C1 and C3, because
+ngspice has no periodic noise analysis.
+
+The output's DC level is vin plus twice the op-amp's offset plus the switches' charge, because C1 and C3 are
+both referenced to VSS. On the nominal die it is 1.25 to 1.56 mV above the input, and over the 40 mismatch runs
+at ss_hot its mean plus and minus three sigma spans −4.65 to +7.66 mV.
 
 ## Plots
 
@@ -121,7 +128,8 @@ The rising step into 10 pF at the five corners, and its error against the 0.05% 
 
 ![settling](datasheet_settling.png)
 
-The gain of the samples against the ideal filter at typical, from `make response`:
+The gain of the samples against the ideal filter at typical, from `make response` at commit 6629d84, before the
+op-amp was resized for noise (the gain is set by the capacitor ratios, and `make response` was not run again):
 
 ![response](datasheet_response.png)
 
@@ -135,8 +143,8 @@ Settling over the 40 mismatch runs at ss_hot:
 
 ## Layout
 
-The op-amp core is drawn (9,414 um², 716 fF of extracted wiring) with a common-centroid input pair, MIM Miller
-capacitors and guard rings. It passes DRC in KLayout and Magic and LVS in Netgen, and every filter figure
+The op-amp core is drawn (15,184 um², 1,213 fF of extracted wiring) with a common-centroid input pair, MIM Miller
+capacitors, the bias-line filters' poly resistors and MOS capacitors, and guard rings. It passes DRC in KLayout and Magic and LVS in Netgen, and every filter figure
 above uses its extraction. The capacitor arrays, switches, clock generator, bias and test mux are not drawn
 yet. The controller goes through the stock OpenROAD flow on `sky130_fd_sc_hd` with no routing, DRC or antenna
 violation and positive setup and hold slack at the slow and fast corners with a 5% derate.
@@ -147,12 +155,11 @@ violation and positive setup and hold slack at the slow and fast corners with a 
 
 These are not met yet, and stand in `signoff/pending`:
 
-- The output noise estimate is 345 to 449 uVrms against the 120 uVrms aimed for. The held op-amp noise
-  dominates, most of it from stage 2's current sink, its bias diode and the bias block, which the inner Miller
-  loop passes to the output up to about 5 MHz.
-- The step-dependent end error of the settle bench (own limit 0.25 mV) reaches −0.70 to −0.81 mV at ff and sf,
-  85 C, 1.62 V, outside the CI corners (`doc/crossings.md`). A rising 0.5 V step then ends 0.16% short at
+- The output noise estimate is 149 to 198 uVrms against the 120 uVrms aimed for. Stage 1's loads and stage 2
+  make most of it, and the arithmetic in `doc/failures.md` puts 120 uVrms at about 380 uW, over the 220 uW row.
+- The step-dependent end error of the settle bench (own limit 0.25 mV) reaches −0.62 to −0.66 mV at ff and sf,
+  85 C, 1.62 V, outside the CI corners (`doc/crossings.md`). A rising 0.5 V step then ends 0.13% short at
   those corners.
 
-The model predicts the settling time within 7.4% at every corner, against its 15% limit, but not within the 5%
-aimed for at ss_hot (−7.4%) and fs_hot (−6.8%). Only the op-amp core is drawn.
+The model predicts the settling time within 6.4% at every corner, against its 15% limit, but not within the 5%
+aimed for at ff_cold (+6.4%). Only the op-amp core is drawn.

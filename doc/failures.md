@@ -26,7 +26,8 @@ the inner Miller loop. The loop benches now run a 10 mV unity-gain step on a sec
 peak-to-peak swing 6 us later as `step_ringing_mv`, and print no phase margin while it exceeds 1 mV. The
 case was kept as a planted fault. Since the op-amp is drawn, the same slip is planted in the netlist and the
 layout as `tests/faults/cc2_on_stage2_diode.patch`, with Cc2 taken to the stage-2 mirror's diode, where the
-Bode phase margin reads about 95 degrees while the step swings 1.5 V.
+Bode phase margin reads about 95 degrees while the step swings 1.5 V (about 93 degrees and 1.4 V with the core
+redrawn for noise).
 
 ## Controller saw two rising edges a clock
 
