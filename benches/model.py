@@ -31,10 +31,9 @@ TONE_AMPLITUDE = 0.3
 TONE_CYCLES = 41
 TONE_SAMPLES = 4096
 
-# the period deck's cases, five held levels and then a step up and a step down about the middle one
-PERIOD_CASES = 7
-PERIOD_QUANTITIES = ["input", "out_2_uv", "vg_2_uv", "cv_2_uv", "out_3_uv", "vg_3_uv", "cv_3_uv"]
-STEP_FREE = 5e-3
+# the period deck's cases, a rising and a falling input through each of five levels
+PERIOD_CASES = 10
+PERIOD_QUANTITIES = ["input", "slope", "out_2_uv", "vg_2_uv", "cv_2_uv", "out_3_uv", "vg_3_uv", "cv_3_uv"]
 
 SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -109,30 +108,40 @@ def check_run(name, text):
 
 
 def summing_node(text):
-    """The summing node's charge and Cv's phase-1 level at each held level, and the charge's growth with the step."""
+    """The summing node's charge, Cv's phase-1 level and the charge per input slope at each level of the period deck.
+
+    Each level has a rising and a falling input. Their mean is the charge and phase-1 level of a still input at
+    the held level between them, and their difference over the two slopes is the charge per slope.
+    """
     names = [f"{quantity}_{case}" for case in range(PERIOD_CASES) for quantity in PERIOD_QUANTITIES]
     figures = read_figures(text, names)
-    cases = []
+    pairs = {}
     for case in range(PERIOD_CASES):
         value = {quantity: figures[f"{quantity}_{case}"] for quantity in PERIOD_QUANTITIES}
         sample = value["input"]
-        level = sample + 1e-6 * value["out_2_uv"]
+        held = sample + 1e-6 * value["out_2_uv"]
         phase1 = 1e-6 * value["cv_3_uv"]
-        charge = model.period_charge(level, 1e-6 * value["vg_2_uv"], 1e-6 * value["cv_2_uv"],
+        charge = model.period_charge(held, 1e-6 * value["vg_2_uv"], 1e-6 * value["cv_2_uv"],
                                      sample + 1e-6 * value["out_3_uv"], 1e-6 * value["vg_3_uv"], phase1, sample)
-        cases.append((level, sample - level, charge, phase1))
+        pairs.setdefault(round(sample, 6), []).append((value["slope"], held, charge, phase1))
 
-    held = sorted(case for case in cases if abs(case[1]) < STEP_FREE)
-    stepped = [case for case in cases if abs(case[1]) >= STEP_FREE]
-    if len(held) < 3 or not stepped:
-        raise BenchError(f"the period deck gave {len(held)} held levels and {len(stepped)} steps")
-    levels, _, charges, phase1 = zip(*held)
-    node = model.SummingNode(levels, charges, phase1)
+    rows = []
+    for level, cases in sorted(pairs.items()):
+        if len(cases) != 2 or not min(cases)[0] < 0.0 < max(cases)[0]:
+            raise BenchError(f"the period deck needs one rising and one falling input at {level:g} V")
+        rows.append(sorted(cases))
+    if len(rows) < 3:
+        raise BenchError(f"the period deck gave {len(rows)} input levels, fewer than 3")
+    levels, charges, phase1 = zip(*[[(up + down) / 2.0 for up, down in zip(rising[1:], falling[1:])]
+                                    for falling, rising in rows])
+    still = model.SummingNode(levels, charges, phase1, [0.0] * len(rows))
 
-    # least squares through zero of what the held levels leave unexplained
-    steps = np.array([step for _, step, _, _ in stepped])
-    residuals = np.array([charge - node.charge(level, 0.0) for level, _, charge, _ in stepped])
-    return model.SummingNode(levels, charges, phase1, float(steps @ residuals / (steps @ steps)))
+    # The rising input holds out lower than the falling one, so the still charge's slope takes that part out.
+    slope_charges = []
+    for level, (falling, rising) in zip(levels, rows):
+        held_part = still.charge_slope(level) * (rising[1] - falling[1])
+        slope_charges.append((rising[2] - falling[2] - held_part) / (rising[0] - falling[0]))
+    return model.SummingNode(levels, charges, phase1, slope_charges)
 
 
 def extract(folder, loop_text, slew_text):
@@ -224,11 +233,11 @@ def main():
         "transistor_settle_us": measured["settle_us"],
         "settle_error_pct": error_pct,
     }
-    for level, charge, phase1 in zip(node.levels, node.charges, node.phase1):
+    for level, charge, phase1, slope_charge in zip(node.levels, node.charges, node.phase1, node.slope_charges):
         figures[f"charge_{round(100 * level):03d}_uv"] = charge * 1e6
         figures[f"phase1_vg_{round(100 * level):03d}_uv"] = phase1 * 1e6
+        figures[f"slope_charge_{round(100 * level):03d}_ns"] = slope_charge * 1e9
     figures |= {
-        "charge_per_step_uv_per_v": node.charge_per_step * 1e6,
         "thd_without_node_dbc": model.harmonic_distortion(bare, TONE_CYCLES),
         "hd2_dbc": harmonics[2],
         "hd3_dbc": harmonics[3],

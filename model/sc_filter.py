@@ -230,16 +230,18 @@ def settling_time(opamp, step, allowed_error, rising=True):
 #
 #     (C1 + C2 + C3) vg(n) - (C2 + C3) y(n) = C2 vg(n-1) - C2 y(n-1) - C1 x(n) + Cv (v1(n-1) - v1(n)) + Q(n)
 #
-# v1(n) is vg at the end of phase 1, which Cv takes away when S8 opens and brings back a period later. Both Q
-# and v1 depend on the level y(n-1) that out holds in phase 1, when the SAR reconnects and the top plates reset,
-# and Q also on the step x(n) - y(n-1). The op-amp's finite gain at that output level sets vg(n). Phase 2 starts
-# with S6 joining C3's empty bottom plate to out, which pulls out down by y(n-1) C3/(C3 + C_out) before the
-# op-amp moves, so the op-amp settles that kick plus the sample's change within phase 2, slewing first where it
-# is larger than the linear range.
+# v1(n) is vg at the end of phase 1, which Cv takes away when S8 opens and brings back a period later. Both depend
+# on the level y(n-1) that out holds in phase 1, when the SAR reconnects and the top plates reset. C1 samples
+# vin through the 1 kOhm source and S1, whose resistance changes with the input level, so a moving input adds to
+# Q in proportion to its slope, by a factor that depends on x(n). The op-amp's finite gain at that output level
+# sets vg(n). Phase 2 starts with S6 joining C3's empty bottom plate to out, which pulls out down by
+# y(n-1) C3/(C3 + C_out) before the op-amp moves, so the op-amp settles that kick plus the sample's change within
+# phase 2, slewing first where it is larger than the linear range.
 
 SAR_CAP = 10e-12
 OUT_PARASITIC = 0.2e-12
 PHASE2_TIME = 4.93e-6
+SAMPLE_PERIOD = 10e-6
 INPUT_LEVEL = 0.9
 
 
@@ -259,51 +261,57 @@ def period_charge(out_before, vg_before, cv_before, out_after, vg_after, cv_afte
 
 @dataclass(frozen=True)
 class SummingNode:
-    """Q and v1 against the held output level, as polynomials through the levels measured on the transistors.
+    """Q and v1 against the level, as polynomials through the levels measured on the transistors.
 
-    charges holds Q/(C2 + C3) in volts at each level, phase1 holds v1, and Q grows by charge_per_step volts per
-    volt of step. A level beyond the measured ones by more than 2% of their span is an error.
+    charges holds Q/(C2 + C3) in volts for a still input at each held level, phase1 holds v1, and
+    slope_charges holds Q/(C2 + C3) per volt a second of input slope at each input level. A level beyond the
+    measured ones by more than 2% of their span is an error.
     """
 
     levels: tuple = ()
     charges: tuple = ()
     phase1: tuple = ()
-    charge_per_step: float = 0.0
+    slope_charges: tuple = ()
 
     def __post_init__(self):
-        levels = np.asarray(self.levels, dtype=float)
-        if not len(levels) == len(self.charges) == len(self.phase1):
-            raise ModelError("levels, charges and phase-1 levels must have the same length")
-        values = np.concatenate([levels, np.asarray(self.charges, dtype=float), np.asarray(self.phase1, dtype=float)])
-        if not np.all(np.isfinite(values)) or not math.isfinite(self.charge_per_step):
+        columns = [np.asarray(column, dtype=float) for column in
+                   (self.levels, self.charges, self.phase1, self.slope_charges)]
+        if len({len(column) for column in columns}) != 1:
+            raise ModelError("levels, charges, phase-1 levels and slope charges must have the same length")
+        if not all(np.all(np.isfinite(column)) for column in columns):
             raise ModelError("summing-node figures hold nan or inf")
-        if len(levels) == 1 or np.any(np.diff(levels) <= 0.0):
+        if len(columns[0]) == 1 or np.any(np.diff(columns[0]) <= 0.0):
             raise ModelError(f"levels must be two or more and increasing, got {self.levels}")
 
-    @cached_property
-    def _charge_curve(self):
-        return np.polynomial.Polynomial.fit(self.levels, self.charges, len(self.levels) - 1)
+    def _through(self, values):
+        return np.polynomial.Polynomial.fit(self.levels, values, len(self.levels) - 1)
 
     @cached_property
-    def _phase1_curve(self):
-        return np.polynomial.Polynomial.fit(self.levels, self.phase1, len(self.levels) - 1)
+    def _curves(self):
+        charge = self._through(self.charges)
+        return charge, self._through(self.phase1), self._through(self.slope_charges), charge.deriv()
 
-    def _checked(self, level):
+    def _at(self, curve, level):
+        if not self.levels:
+            return 0.0
         low, high = self.levels[0], self.levels[-1]
         margin = 0.02 * (high - low)
         if not low - margin <= level <= high + margin:
-            raise ModelError(f"output level {level:.4g} V is outside the measured {low:g} V to {high:g} V")
-        return level
+            raise ModelError(f"level {level:.4g} V is outside the measured {low:g} V to {high:g} V")
+        return float(self._curves[curve](level))
 
-    def charge(self, level, step):
-        if not self.levels:
-            return 0.0
-        return float(self._charge_curve(self._checked(level))) + self.charge_per_step * step
+    def charge(self, level):
+        return self._at(0, level)
+
+    def charge_slope(self, level):
+        """dQ/dy, the change of the still charge per volt of held level."""
+        return self._at(3, level)
 
     def phase1_level(self, level):
-        if not self.levels:
-            return 0.0
-        return float(self._phase1_curve(self._checked(level)))
+        return self._at(1, level)
+
+    def slope_charge(self, level):
+        return self._at(2, level)
 
 
 def gain_curve(levels, gains):
@@ -332,14 +340,16 @@ def tone_samples(opamp, amplitude, cycles, count, gain_levels=None, node=Summing
     gain = gain_curve(*(gain_levels if gain_levels else ([INPUT_LEVEL], [opamp.dc_gain])))
     closed_loop = opamp.closed_loop()
     kick_share = C3 / (C3 + SAR_CAP + OUT_PARASITIC)
+    angular = 2.0 * math.pi * cycles / count
 
     output = INPUT_LEVEL
     phase1_before = node.phase1_level(output)
     samples = np.empty(count)
     for index in range(-settle_first, count):
-        sample = INPUT_LEVEL + amplitude * math.sin(2.0 * math.pi * cycles * index / count)
+        sample = INPUT_LEVEL + amplitude * math.sin(angular * index)
+        slope = amplitude * angular / SAMPLE_PERIOD * math.cos(angular * index)
         phase1 = node.phase1_level(output)
-        charge = node.charge(output, sample - output)
+        charge = node.charge(output) + node.slope_charge(sample) * slope
         balanced = (C2 * output + C1 * sample + CV * (phase1 - phase1_before)) / (C2 + C3) - charge
         loop_gain = opamp.beta * float(gain(balanced))
         target = balanced / (1.0 + 1.0 / loop_gain)

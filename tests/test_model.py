@@ -175,35 +175,45 @@ def test_summing_node_offset_of_the_op_amp_is_no_charge():
 
 def test_summing_node_passes_through_its_levels():
     charges = (1e-6, 2e-6, 0.0, -3e-6, 5e-6)
-    held = (-5e-4, -4e-4, -3e-4, -2e-4, 1e-4)
-    node = model.SummingNode(LEVELS, charges, held, 2e-6)
+    phase1 = (-5e-4, -4e-4, -3e-4, -2e-4, 1e-4)
+    slope_charges = (20e-9, 24e-9, 27e-9, 24e-9, 21e-9)
+    node = model.SummingNode(LEVELS, charges, phase1, slope_charges)
 
-    assert [node.charge(level, 0.0) for level in LEVELS] == pytest.approx(charges, abs=1e-15)
-    assert [node.phase1_level(level) for level in LEVELS] == pytest.approx(held, abs=1e-15)
-    assert node.charge(0.9, 0.04) == pytest.approx(0.08e-6, abs=1e-15)
+    assert [node.charge(level) for level in LEVELS] == pytest.approx(charges, abs=1e-15)
+    assert [node.phase1_level(level) for level in LEVELS] == pytest.approx(phase1, abs=1e-15)
+    assert [node.slope_charge(level) for level in LEVELS] == pytest.approx(slope_charges, abs=1e-20)
 
 
-@pytest.mark.parametrize("levels, charges, held, per_step", [
-    ((0.6, 0.9, 0.9), (0, 0, 0), (0, 0, 0), 0.0),
-    ((1.2, 0.9, 0.6), (0, 0, 0), (0, 0, 0), 0.0),
-    ((0.6, 0.9, 1.2), (0, 0), (0, 0, 0), 0.0),
-    ((0.6, 0.9, 1.2), (0, float("nan"), 0), (0, 0, 0), 0.0),
-    ((0.6, 0.9, 1.2), (0, 0, 0), (0, 0, 0), float("inf")),
-    ((0.9,), (0,), (0,), 0.0),
+def test_charge_slope_of_a_straight_charge():
+    node = model.SummingNode(LEVELS, [3e-6 * level for level in LEVELS], [0.0] * 5, [0.0] * 5)
+
+    assert node.charge_slope(0.7) == pytest.approx(3e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("levels, charges, phase1, slope_charges", [
+    ((0.6, 0.9, 0.9), (0, 0, 0), (0, 0, 0), (0, 0, 0)),
+    ((1.2, 0.9, 0.6), (0, 0, 0), (0, 0, 0), (0, 0, 0)),
+    ((0.6, 0.9, 1.2), (0, 0), (0, 0, 0), (0, 0, 0)),
+    ((0.6, 0.9, 1.2), (0, 0, 0), (0, 0, 0), (0, 0)),
+    ((0.6, 0.9, 1.2), (0, float("nan"), 0), (0, 0, 0), (0, 0, 0)),
+    ((0.6, 0.9, 1.2), (0, 0, 0), (0, 0, 0), (0, float("inf"), 0)),
+    ((0.9,), (0,), (0,), (0,)),
 ])
-def test_garbled_summing_node_fails(levels, charges, held, per_step):
+def test_garbled_summing_node_fails(levels, charges, phase1, slope_charges):
     with pytest.raises(model.ModelError):
-        model.SummingNode(levels, charges, held, per_step)
+        model.SummingNode(levels, charges, phase1, slope_charges)
 
 
 def test_level_outside_the_measured_ones_fails():
-    node = model.SummingNode((0.6, 0.9, 1.2), (0.0, 0.0, 0.0), (0.0, 0.0, 0.0))
+    node = model.SummingNode((0.6, 0.9, 1.2), (0.0, 0.0, 0.0), (0.0, 0.0, 0.0), (0.0, 0.0, 0.0))
 
-    assert node.charge(1.205, 0.0) == 0.0
+    assert node.charge(1.205) == 0.0
     with pytest.raises(model.ModelError):
-        node.charge(1.25, 0.0)
+        node.charge(1.25)
     with pytest.raises(model.ModelError):
         node.phase1_level(0.5)
+    with pytest.raises(model.ModelError):
+        node.slope_charge(1.3)
 
 
 def second_harmonic(samples):
@@ -220,7 +230,8 @@ def test_square_law_charge_gives_its_second_harmonic():
     amplitude = fundamental_at_out()
     response = 1 / abs(1 - 12 / 22 * np.exp(-2j * 2 * math.pi * 41 / 4096))
     curve = [(level - 0.9) ** 2 for level in LEVELS]
-    nodes = [model.SummingNode(LEVELS, [scale * value for value in curve], [0.0] * 5) for scale in (1e-4, 2e-4)]
+    nodes = [model.SummingNode(LEVELS, [scale * value for value in curve], [0.0] * 5, [0.0] * 5)
+             for scale in (1e-4, 2e-4)]
     tones = [model.tone_samples(opamp(), 0.3, 41, 4096, node=node) for node in nodes]
 
     expected = 20 * math.log10(1e-4 * amplitude / 2 * response)
@@ -233,7 +244,7 @@ def test_cv_carries_the_change_of_its_phase1_level():
     amplitude = fundamental_at_out()
     second = np.exp(-2j * 2 * math.pi * 41 / 4096)
     response = 12 / 22 * abs(1 - second) / abs(1 - 12 / 22 * second)
-    node = model.SummingNode(LEVELS, [0.0] * 5, [1e-3 * (level - 0.9) ** 2 for level in LEVELS])
+    node = model.SummingNode(LEVELS, [0.0] * 5, [1e-3 * (level - 0.9) ** 2 for level in LEVELS], [0.0] * 5)
 
     samples = model.tone_samples(opamp(), 0.3, 41, 4096, node=node)
 
@@ -288,23 +299,41 @@ def test_deck_takes_the_corner_cells(tmp_path):
         bench.deck_for(tmp_path / "bare.sp", "h", "n")
 
 
+def test_lag_that_grows_with_the_level_gives_a_third_harmonic():
+    # T(x) x' = c (x - 0.9)^2 A w cos: the part c A^3 w cos(3 theta)/4 reaches out through -1/(1 - p z^-1)
+    omega = 2 * math.pi * 41 / 4096
+    third = abs(1 - 12 / 22 * np.exp(-3j * omega))
+    slope = 0.3 * omega / 10e-6
+    tones = [model.tone_samples(opamp(), 0.3, 41, 4096, node=model.SummingNode(
+        LEVELS, [0.0] * 5, [0.0] * 5, [scale * (level - 0.9) ** 2 for level in LEVELS])) for scale in (1e-6, 2e-6)]
+    levels = [model.harmonic_levels(tone, 41) for tone in tones]
+
+    expected = 20 * math.log10(1e-6 * 0.3**2 * slope / 4 / third / fundamental_at_out())
+    assert levels[0][3] == pytest.approx(expected, abs=0.05)
+    assert levels[0][2] < expected - 40
+    assert levels[1][3] - levels[0][3] == pytest.approx(6.02, abs=0.05)
+
+
 # Period deck
 
-PERIOD_HELD = [0.6, 0.75, 0.9, 1.05, 1.2, 0.9, 0.9]
-PERIOD_STEPS = [0.0, 0.0, 0.0, 0.0, 0.0, 0.04, -0.04]
+PERIOD_LEVELS = [0.6, 0.6, 0.75, 0.75, 0.9, 0.9, 1.05, 1.05, 1.2, 1.2]
+PERIOD_SLOPES = [1885, -1885] * 5
+LAG = 0.022
 
 
-def period_log(charge, phase1, per_step, steps=PERIOD_STEPS, offset=1.5e-4):
-    """The period deck's printout for a summing node whose charge and phase-1 level follow the given functions."""
+def period_log(charge, phase1, slope_charge, slopes=PERIOD_SLOPES, offset=1.5e-4):
+    """The period deck's printout for a node whose still charge, phase-1 level and charge per slope are given.
+
+    out is held LAG behind a rising input and ahead of a falling one, as the filter's lag holds it.
+    """
     lines = []
-    for case, (level, step) in enumerate(zip(PERIOD_HELD, steps)):
-        sample = level + step
-        held = phase1(level)
-        after = (32 * offset - 12 * offset + 12 * level + 10 * sample
-                 - 22 * (charge(level) + per_step * step)) / 22
-        values = {"input": sample, "out_2_uv": 1e6 * (level - sample), "vg_2_uv": 1e6 * offset,
-                  "cv_2_uv": 1e6 * held, "out_3_uv": 1e6 * (after - sample), "vg_3_uv": 1e6 * offset,
-                  "cv_3_uv": 1e6 * held}
+    for case, (level, slope) in enumerate(zip(PERIOD_LEVELS, slopes)):
+        held = level - LAG * math.copysign(1.0, slope)
+        after = (32 * offset - 12 * offset + 12 * held + 10 * level
+                 - 22 * (charge(held) + slope_charge(level) * slope)) / 22
+        values = {"input": level, "slope": slope, "out_2_uv": 1e6 * (held - level), "vg_2_uv": 1e6 * offset,
+                  "cv_2_uv": 1e6 * phase1(held), "out_3_uv": 1e6 * (after - level), "vg_3_uv": 1e6 * offset,
+                  "cv_3_uv": 1e6 * phase1(held)}
         lines += [f"{name}_{case} = {value:.10e}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
 
@@ -314,27 +343,36 @@ def charge_curve(level):
 
 
 def phase1_curve(level):
-    return -5e-4 + 2e-4 * max(level - 0.9, 0.0) ** 2
+    return -5e-4 + 2e-4 * (level - 0.9) ** 2
+
+
+def lag_curve(level):
+    return 25e-9 - 40e-9 * (level - 0.9) ** 2
 
 
 def test_summing_node_from_the_period_deck():
-    node = bench.summing_node(period_log(charge_curve, phase1_curve, 12e-6))
+    node = bench.summing_node(period_log(charge_curve, phase1_curve, lag_curve))
 
     assert node.levels == pytest.approx((0.6, 0.75, 0.9, 1.05, 1.2), abs=1e-9)
-    assert node.charges == pytest.approx([charge_curve(level) for level in node.levels], abs=1e-11)
-    assert node.phase1 == pytest.approx([phase1_curve(level) for level in node.levels], abs=1e-11)
-    assert node.charge_per_step == pytest.approx(12e-6, rel=1e-3)
+    assert node.charges == pytest.approx([charge_curve(level) for level in node.levels], abs=2e-8)
+    assert node.phase1 == pytest.approx([phase1_curve(level) for level in node.levels], abs=1e-7)
+    assert node.slope_charges == pytest.approx([lag_curve(level) for level in node.levels], rel=1e-3)
 
 
-def test_step_cases_in_either_order():
-    swapped = [0.0, 0.0, 0.0, 0.0, 0.0, -0.04, 0.04]
-    node = bench.summing_node(period_log(charge_curve, phase1_curve, -6e-6, steps=swapped))
+def test_slopes_in_either_order():
+    swapped = [-1885, 1885] * 5
+    node = bench.summing_node(period_log(charge_curve, phase1_curve, lag_curve, slopes=swapped))
 
-    assert node.charge_per_step == pytest.approx(-6e-6, rel=1e-3)
+    assert node.slope_charges == pytest.approx([lag_curve(level) for level in node.levels], rel=1e-3)
+
+
+def test_period_deck_without_a_falling_input_fails():
+    with pytest.raises(bench.BenchError, match="rising and one falling"):
+        bench.summing_node(period_log(charge_curve, phase1_curve, lag_curve, slopes=[1885] * 10))
 
 
 def test_period_deck_with_a_case_missing_fails():
-    text = period_log(charge_curve, phase1_curve, 0.0)
+    text = period_log(charge_curve, phase1_curve, lag_curve)
 
     with pytest.raises(bench.BenchError):
         bench.summing_node("\n".join(line for line in text.splitlines() if not line.startswith("cv_3_uv_4 ")))

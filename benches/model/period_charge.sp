@@ -1,4 +1,4 @@
-* One period of normal operation from a preset output, at five held levels and two steps
+* One period of normal operation from a preset output, with the input rising and falling through five levels
 .include ../../ip/opamp.spice
 .include ../../ip/bias.spice
 .include ../../ip/clock_gen.spice
@@ -7,6 +7,7 @@
 
 .param start_level=0.9
 .param input_level=0.9
+.param input_slope=0
 
 * The summing node floats between phases, so every Newton step's current residual stays on it as charge. The
 * default reltol moves a sample by up to 0.15 mV at ss_hot, against a few microvolts of real charge here.
@@ -19,8 +20,8 @@ vlow low 0 0
 vclk clk_s 0 pulse(0 {vdd} 5u 1n 1n 4.999u 10u)
 rclk clk_s clk 50
 
-* input held at its level through the 1 kOhm source
-vvin vin_s 0 {input_level}
+* input ramp through the 1 kOhm source, at input_level when clk falls at 30 us
+vvin vin_s 0 pwl(0 {input_level - 30u*input_slope} 35u {input_level + 5u*input_slope})
 rvin vin_s vin 1k
 vrefl vrefl 0 0.65
 vrefh vrefh 0 1.15
@@ -60,18 +61,19 @@ csar sar 0 10p
 set num_threads=1
 set numdgt=10
 
-* held level and step of the third period for each case
-* A step case starts from out = x - s/p^2, so that the third period holds out near the level with x one step
-* above it.
-compose held values 0.6 0.75 0.9 1.05 1.2 0.9 0.9
-let steps = 0.04*((vector(7) = 5) - (vector(7) = 6))
-let pole_squared = (12/22)^2
+* input level and slope for each case
+* The slope is the largest of a 0.6 Vpp tone at 1 kHz, and out starts 42 us behind the ramp, about where the
+* filter's lag holds it.
+compose levels values 0.6 0.6 0.75 0.75 0.9 0.9 1.05 1.05 1.2 1.2
+let slopes = 1885*(1 - 2*(vector(10) - 2*floor(vector(10)/2)))
 let case = 0
-while case < length(held)
-  let input_v = held[case] + steps[case]
-  let start_v = input_v - steps[case]/pole_squared
+while case < length(levels)
+  let input_v = levels[case]
+  let slope_v = slopes[case]
+  let start_v = input_v - 42u*slope_v
   alterparam input_level = $&input_v
   alterparam start_level = $&start_v
+  alterparam input_slope = $&slope_v
   reset
   unlet out_2 vg_2 cv_2 out_3 vg_3 cv_3
   run
@@ -86,13 +88,14 @@ while case < length(held)
 
   * microvolts, out against the input, so that the charge balance keeps its digits
   let input_$&case = input_v
+  let slope_$&case = slope_v
   let out_2_uv_$&case = 1e6*(out_2 - input_v)
   let vg_2_uv_$&case = 1e6*vg_2
   let cv_2_uv_$&case = 1e6*cv_2
   let out_3_uv_$&case = 1e6*(out_3 - input_v)
   let vg_3_uv_$&case = 1e6*vg_3
   let cv_3_uv_$&case = 1e6*cv_3
-  print input_$&case out_2_uv_$&case vg_2_uv_$&case cv_2_uv_$&case
+  print input_$&case slope_$&case out_2_uv_$&case vg_2_uv_$&case cv_2_uv_$&case
   print out_3_uv_$&case vg_3_uv_$&case cv_3_uv_$&case
   let case = case + 1
 end
