@@ -6,7 +6,8 @@ period, vg receives C1's sample and exchanges charge with C2, C3 and Cv, and a f
 out holds in phase 1 and on how fast the input moves while C1 samples it. The behavioural model
 (`model/sc_filter.py`) takes both dependences from one period of the transistor filter at each corner, and
 predicts the THD of a 0.6 Vpp tone within 1.5 dB of a 2000-sample transistor tone at ss_hot and within
-0.6 dB at tt.
+0.6 dB at tt, both with the op-amp as it was before its noise work and with the op-amp resized for noise (last
+section).
 
 ## Long transistor tone
 
@@ -93,7 +94,7 @@ split them as follows.
 
 The model's tone is 4096 samples of 0.6 Vpp at 1000.98 Hz (41 periods) with harmonics 2 to 9, the transistors'
 is the long tone above. The model bench ran through `signoff sim` with the clock generator added to its cells
-(a scratch configuration), since `signoff/sc_filter.toml` lists the model bench without it.
+(a scratch configuration at the time, since listed in `signoff/sc_filter.toml`).
 
 | Corner | Transistors | Model before | Model | Model HD2 | Model HD3 |
 |---|---|---|---|---|---|
@@ -106,3 +107,18 @@ is the long tone above. The model bench ran through `signoff sim` with the clock
 "Model before" is commit c63bacd, which took a loss per volt of rising step from the settle bench. The model
 bench's CPU time per corner (user and system, one run each) went from 7.5 to 8.9 s to 56 to 59 s, almost all of
 it the period deck's ten runs at reltol=1e-5.
+
+## With the op-amp resized for noise
+
+The op-amp was then resized for noise and redrawn (larger stages 1 and 2 with their Miller capacitors, filtered
+bias lines). `make long-tone` ran on it at commit f2a274b, whose circuits and long-tone deck are those of the
+later commits, and the model bench at commit bc77510 (`signoff sim signoff/sc_filter.toml model --corner
+CORNER`), which gives the same figures as the CI run of that commit.
+
+| Corner | Transistors | HD2 | HD3 | Model | Model HD2 | Model HD3 |
+|---|---|---|---|---|---|---|
+| ss_hot | -92.54 dBc | -96.71 dBc | -95.05 dBc | -91.12 dBc | -95.05 dBc | -93.61 dBc |
+| tt | -96.80 dBc | -98.93 dBc | -101.69 dBc | -96.88 dBc | -98.31 dBc | -103.18 dBc |
+
+The model is within 1.4 dB at ss_hot and 0.1 dB at tt. Its worst corner is ss_cold at -85.4 dBc, where no long
+tone was run. Each long-tone run took about 140 CPU minutes beside other work.
