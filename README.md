@@ -93,14 +93,17 @@ final value 20 us after the supply starts to ramp.
 ## Model, noise and controller
 
 `model/sc_filter.py` is the filter's behavioural model. At each corner the model bench (`benches/model.py`)
-simulates three decks through the corner's netlists: the integrate phase's loop gain with Middlebrook's two
+simulates four decks through the corner's netlists: the integrate phase's loop gain with Middlebrook's two
 injections at the op-amp's input (`benches/model/loop_gain.sp`), a slew step of the op-amp in unity gain with
-the phase-2 loads (`benches/model/slew.sp`), and the settle bench's own step. From them it extracts the op-amp's
+the phase-2 loads (`benches/model/slew.sp`), the settle bench's own step, and one period of the filter with its
+own clock at five input levels, each rising and falling (`benches/model/period_charge.sp`). From them it extracts the op-amp's
 DC gain, GBW, non-dominant pole pair and damping with the filter's load, the feedback factor, both slew rates
 and the offset. The model then predicts the step's settling by slewing and the third-order closed loop of the
 settling-time equations, and the THD of a 0.6 Vpp tone over 4096 samples from the finite gain over the output
-range and each period's slewing and incomplete settling. The summing node's remaining charge loss, which the
-op-amp's parameters cannot show, is taken from the transistors' step as one more extracted figure.
+range and each period's slewing and incomplete settling. The charge that reaches the summing node each
+period, which the op-amp's parameters cannot show, is taken from the period deck against the held level and the
+input's slope, with vg's level at the end of phase 1 that Cv carries over. The model's THD is within 1.4 dB of a
+2000-sample transistor tone at ss_hot and tt (`doc/long_tone.md`).
 
 The noise bench (`benches/noise.sp`) runs .noise on the filter held in phase 2 (at out) and in phase 1 (at vg,
 which Cv samples), and `benches/noise_total.py` adds the kT/C of C1 and C3 sampled twice a period. The figure is

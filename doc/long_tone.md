@@ -121,4 +121,4 @@ CORNER`), which gives the same figures as the CI run of that commit.
 | tt | -96.80 dBc | -98.93 dBc | -101.69 dBc | -96.88 dBc | -98.31 dBc | -103.18 dBc |
 
 The model is within 1.4 dB at ss_hot and 0.1 dB at tt. Its worst corner is ss_cold at -85.4 dBc, where no long
-tone was run. Each long-tone run took about 140 CPU minutes beside other work.
+tone was run. Each long-tone run took about 140 minutes on one core, beside other work.
