@@ -253,3 +253,14 @@ With the larger stage 1 and Cc1, the model bench's unity-gain step overshoots 1.
 ss_cold, and `benches/model/slew.sp` took that crossing as the start of the falling edge. The falling slew read
 0.04 V/us and the model's settling error +637% (`signoff sim` of model at ss_cold, schematic op-amp). The falling
 edge's measures now start after 5 us.
+
+## Newton residue on the floating summing node
+
+vg floats between phases, so the current residual of every Newton step stays on it as charge. At ngspice's
+default reltol of 1e-3 a steady DC input at ss_hot gives out - vin of 900 uV at 0.9 V and 1044 uV at 1.15 V,
+moving by 25 uV from period to period, against 892 and 889 uV at reltol=1e-5. The long tone showed it as a
+non-harmonic floor of -81.6 dBc at ss_hot, so `benches/long_tone.sp` and `benches/model/period_charge.sp` run
+at reltol=1e-5 (`doc/long_tone.md`). The CI tone still runs at the default, and its THD row is pessimistic by
+about 11 dB at ss_hot (-81.3 against -92.2 dBc at 1e-5, 13 CPU minutes instead of about 6). The settle bench's
+end error, the hold walk and the droop run measure charge on the same node at the default reltol and were not
+checked for it.
