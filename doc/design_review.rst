@@ -289,8 +289,8 @@ checked by hand before it was built. Findings 30 and 32 concern the biquad, whic
      - The model's distortion figure was not credible
      - The model takes the summing node's charge per period, and Cv's phase-1 level, against the held output level
        and the step from one period of the transistor filter at five levels (``benches/model/period_charge.sp``),
-       at the same corner. Its THD went from -102.7 to -92.5 dBc at worst. A long tone's harmonics are recorded
-       outside CI.
+       with the input's slope, at the same corner. Its THD went from -102.7 to -85.4 dBc at worst (ss_cold), and
+       is within 1.4 dB of the long transistor tone at ss_hot and tt.
      - ``make long-tone`` (``doc/long_tone.md``), thd row
    * - 29
      - A long-NMOS filter on nbias has almost no gate drive at ss_cold, starts stage 2 45 us or more after the

@@ -125,7 +125,7 @@ window is 0.13 to 0.29 ns (`signoff sim benches/crossings.toml retime_hold` at c
 ## Results
 
 The table below is `build/signoff/sc_filter/spec/table.md` from the CI run (`.ci/run` on a clean clone with an
-empty HOME, 1,325 s while two long tones ran beside it) of commit 68e3e8a, with its Status column reworded to say
+empty HOME, 977 s) of commit bc77510, with its Status column reworded to say
 what was simulated. Every bench of the filter simulates the C-only extraction of the drawn op-amp core, and the
 other blocks as schematics with estimated wire loads. Signoff's own status reads "on the schematic" for all of
 them, because the configuration mixes the two. The clock generator's rows involve no op-amp, the controller's rows
@@ -159,7 +159,7 @@ judged over the mismatch runs as well.
 | supply power while filtering | at most 220 | 194.02 | uW | tt | 194.02 | 194.02 | met, op-amp extracted |
 | checks failed while the whole filter is loaded serially with each of its four modes | at most 0 | 0 |  | tt | 0 | 0 | met, op-amp extracted |
 | model's settling time against the transistors' at the same corner | at least -15, at most 15 | 6.3627 | % | ff_cold | -4.9955 | 6.3627 | met, op-amp extracted |
-| THD of 0.6 Vpp at 1 kHz over 4096 samples, from the model | at most -66 | -92.501 | dBc | fs_hot | -97.998 | -92.501 | met, op-amp extracted (stretch) |
+| THD of 0.6 Vpp at 1 kHz over 4096 samples, from the model | at most -66 | -85.43 | dBc | ss_cold | -97.058 | -85.43 | met, op-amp extracted (stretch) |
 | integrated output noise, estimated from .noise plus kT/C | at most 120 | 198.2 | uV | fs_hot | 148.83 | 198.2 | missed, op-amp extracted (stretch) |
 | failed checks of the controller's self-checking bench in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
 | controller outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |

@@ -82,7 +82,7 @@ the SAR may keep converting, and 40 such periods move the held output by at most
 Over the five CI corners: typical (tt, 1.8 V, 27 C), ss at 1.62 V and 85 C and at 1.62 V and −40 C (both with
 high R and C), ff at 1.98 V and −40 C (low R and C), and fs at 1.62 V and 85 C. The op-amp core is simulated
 from its extracted layout and the other blocks from their schematics with estimated wire loads. The SAR's
-10 pF is on out and the tester's 100 pF on the test pin. Figures are from the CI run of commit 68e3e8a, and the table was printed from its
+10 pF is on out and the tester's 100 pF on the test pin. Figures are from the CI run of commit bc77510, and the table was printed from its
 `spec/values.csv` by `doc/plot_datasheet.py --table`. Typical is tt.
 
 | Parameter | Conditions | Least | Typical | Greatest | Unit | Limit |
@@ -106,7 +106,7 @@ from its extracted layout and the other blocks from their schematics with estima
 | Supply power | filtering | 194 | 194 | 194 | uW | at most 220 |
 | Clock generator current | normal operation | 0.1028 | 0.1276 | 0.2483 | uA | at most 1 |
 | Model against transistors, settling | same corner | -4.995 | 1.549 | 6.363 | % | -15 to 15 |
-| THD from the model | 0.6 Vpp, 4096 samples | -98 | -97.91 | -92.5 | dBc | at most -66 |
+| THD from the model | 0.6 Vpp, 4096 samples | -97.06 | -96.88 | -85.43 | dBc | at most -66 |
 | Output noise estimate | .noise plus kT/C | 148.8 | 183.4 | 198.2 | uV | at most 120 |
 
 The model's row compares its predicted settling time with the transistors' at the same corner. The model's
