@@ -1,9 +1,7 @@
 """Gain, THD and the first harmonics of the long tone's output samples."""
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -36,24 +34,12 @@ def harmonic_levels(samples, periods, orders=ORDERS):
     return levels
 
 
-def read_samples(arguments):
-    """The output read just ahead of each rising clk edge of the window, and the tone periods it holds."""
-    path = Path(arguments.data)
-    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / path
-    time, value = sample_gain.read_waveform(path)
-    readouts = sample_gain.readout_times(arguments.frequency, arguments.period, arguments.first_edge,
-                                         arguments.lead, arguments.start, arguments.stop, arguments.periods)
-    periods = round(len(readouts) * arguments.period * arguments.frequency)
-    return sample_gain.sample(time, value, readouts), periods
-
-
 def main(argv=None):
     arguments = sample_gain.parse_arguments(["tone", *WINDOW, *(sys.argv[1:] if argv is None else argv)])
     try:
-        figures = sample_gain.measure(arguments)
-        samples, periods = read_samples(arguments)
-        for order, level in harmonic_levels(samples, periods).items():
+        readouts, samples = sample_gain.read_samples(arguments)
+        figures = sample_gain.measure_samples(arguments, readouts, samples)
+        for order, level in harmonic_levels(samples, sample_gain.tone_periods(arguments, readouts)).items():
             figures[f"hd{order}_dbc"] = level
     except sample_gain.MeasurementError as error:
         print(f"long_tone: {error}", file=sys.stderr)

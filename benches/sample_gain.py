@@ -178,7 +178,8 @@ def parse_arguments(argv):
     return arguments
 
 
-def measure(arguments):
+def read_samples(arguments):
+    """The read-out times of the window, and the output read at each."""
     for name in ("frequency", "amplitude", "period"):
         if not getattr(arguments, name) > 0.0:
             raise MeasurementError(f"{name} must be positive, got {getattr(arguments, name)}")
@@ -192,8 +193,18 @@ def measure(arguments):
     time, value = read_waveform(path)
     readouts = readout_times(arguments.frequency, arguments.period, arguments.first_edge, arguments.lead,
                              arguments.start, arguments.stop, arguments.periods)
-    samples = sample(time, value, readouts)
+    return readouts, sample(time, value, readouts)
 
+
+def measure(arguments):
+    return measure_samples(arguments, *read_samples(arguments))
+
+
+def tone_periods(arguments, readouts):
+    return round(len(readouts) * arguments.period * arguments.frequency)
+
+
+def measure_samples(arguments, readouts, samples):
     amplitude, residual, level = fit_tone(readouts, samples, arguments.frequency)
     if not residual <= RESIDUAL_LIMIT * amplitude or amplitude < 1e-3 * arguments.amplitude:
         raise MeasurementError(
@@ -201,17 +212,16 @@ def measure(arguments):
             f"so the output is not a {arguments.frequency:g} Hz tone")
     gain = amplitude / arguments.amplitude
 
-    figures = {"gain": gain}
+    result = {"gain": gain}
     if arguments.mode == "tone":
-        figures["gain_error_pct"] = 100.0 * (gain / ideal_gain(arguments.frequency, arguments.period) - 1.0)
-        periods = round(len(readouts) * arguments.period * arguments.frequency)
-        figures["thd_dbc"] = thd_dbc(samples, periods)
-        figures["dc_error_mv"] = 1e3 * (level - arguments.offset)
+        result["gain_error_pct"] = 100.0 * (gain / ideal_gain(arguments.frequency, arguments.period) - 1.0)
+        result["thd_dbc"] = thd_dbc(samples, tone_periods(arguments, readouts))
+        result["dc_error_mv"] = 1e3 * (level - arguments.offset)
     else:
         pole = pole_from_gain(gain, arguments.frequency, arguments.period)
-        figures["p"] = pole
-        figures["fc_khz"] = corner_frequency(pole, arguments.period) * 1e-3
-    return figures
+        result["p"] = pole
+        result["fc_khz"] = corner_frequency(pole, arguments.period) * 1e-3
+    return result
 
 
 def main(argv=None):
