@@ -1,5 +1,5 @@
 * Whole filter, 10 kHz tone, corner frequency from the sampled gain
-.param tone_hz=10k
+.param tone_hz=10k tone_amplitude=0.25
 .include tone_record.inc
 .tran 50n 1.3m
 .end

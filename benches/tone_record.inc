@@ -1,8 +1,8 @@
-* Whole filter in normal mode on a tone of tone_hz, its output written for benches/sample_gain.py
+* Whole filter in normal mode on a tone of tone_hz and tone_amplitude, its output written for benches/sample_gain.py
 .include whole_filter.inc
 
-* tone, 0.5 Vpp about 0.9 V, through the 1 kOhm source
-vvin vin_s 0 sin(0.9 0.25 {tone_hz})
+* tone about 0.9 V, through the 1 kOhm source
+vvin vin_s 0 sin(0.9 {tone_amplitude} {tone_hz})
 rvin vin_s vin 1k
 vrefl vrefl 0 0.65
 vrefh vrefh 0 1.15
