@@ -253,8 +253,9 @@ checked by hand before it was built. Findings 30 and 32 concern the biquad, whic
        reached out through xm8's gate, a line with no DC current.
      - Misses the noise stretch row
      - Poly resistors into MOS capacitors on nbias_f and pbias_f, then stage 2 and stage 1 scaled with their
-       Miller capacitors, each a recorded attempt (``doc/failures.md``). The output noise fell from 417.5 to
-       183.4 uVrms at tt, and the row stays listed at about 1.5 times its limit.
+       Miller capacitors, each a recorded attempt (``doc/failures.md``). The output noise at tt fell from 417.5
+       (CI run of 546ba38) to 183.4 uVrms (CI run of bc77510), and the row stays listed at about 1.5 times its
+       limit.
      - noise bench at every corner, ``make noise-split``, ``signoff/pending``
    * - 24
      - The buffer row was measured with the SAR idle, though the interface lets it convert in buffer mode.

@@ -111,8 +111,8 @@ an estimate, because ngspice has no periodic noise analysis. The same deck check
 makes thermal noise, since a noiseless resistor model would go unseen. `make noise-split CORNER=tt` runs the same two
 analyses with ngspice's per-device summary and prints each block's, section's and device's share of the held
 and phase-1 noise (`benches/noise_split.sp` and `benches/noise_split.py`). Stage 1's loads and stage 2 make
-about 40% each of the held noise, and the attempts that brought the estimate from 417.5 to 183.4 uVrms at tt
-are in `doc/failures.md`.
+about 40% each of the held noise, and the attempts that brought the estimate from 417.5 uVrms at tt (CI run of
+546ba38) to 183.4 uVrms (CI run of bc77510) are in `doc/failures.md`.
 
 The controller's self-checking Icarus bench and its reset test are in `benches/logic/`, run by
 `benches/logic.sh`. `flow/run_flow.sh` takes the same SystemVerilog through the stock OpenROAD-flow-scripts

@@ -264,3 +264,17 @@ at reltol=1e-5 (`doc/long_tone.md`). The CI tone still runs at the default, and 
 about 11 dB at ss_hot (-81.3 against -92.2 dBc at 1e-5, 13 CPU minutes instead of about 6). The settle bench's
 end error, the hold walk and the droop run measure charge on the same node at the default reltol and were not
 checked for it.
+
+## Start-up bench drawing current before the ramp
+
+The first op-amp start-up row gave no figure at ss_cold. The op-amp ran in unity gain through a fixed 0.9 V
+level shift, which held inn at -0.87 V while the supply was still at 0 V, and the transient's first point then
+showed 23 uA of op-amp current, so the bench found no start from zero. The level shift now ramps with the supply.
+
+## Model bench and faults after the op-amp was resized
+
+The model's period deck runs the filter's own clock generator, which the model bench did not list among its
+cells, so ngspice stopped on an unknown subcircuit. The bench now lists clock_gen. In the first clean-clone CI
+run of the resized op-amp (commit 03d8541) the starved stage-3 fault no longer applied, because a later
+comment on xm10 had changed its line, and the faults check failed. The patch was regenerated against the
+current line.
