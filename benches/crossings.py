@@ -14,7 +14,7 @@ DOC = Path("doc/crossings.md")
 
 # longest first, so that two workers finish together
 BENCHES = ["tone", "hold_walk", "modes", "buffer", "settle", "startup", "clock_edges", "loop", "loop_test_pin",
-           "offset"]
+           "offset", "headroom"]
 WORKERS = 2
 
 
