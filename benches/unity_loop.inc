@@ -40,6 +40,9 @@ set ringing_mv = "$&step_ringing_mv"
 save v(out) v(inn)
 set least_gain = 1000
 set least_margin = 1000
+set least_gain_margin = 1000
+set phase_crossing_mhz = 0
+set gain_margin_lost = 0
 foreach level 0.65 0.9 1.15
   alter vshift dc = $level
   ac dec 40 1 200meg
@@ -47,6 +50,7 @@ foreach level 0.65 0.9 1.15
   let loop_db = db(loop_gain)
   let loop_phase = 180/pi*cph(loop_gain)
   meas ac gain_db find loop_db at=1
+  let unity_hz = 0
   meas ac unity_hz when loop_db=0 fall=1
   meas ac unity_phase find loop_phase at=unity_hz
   let margin_deg = 180 + unity_phase
@@ -63,6 +67,39 @@ foreach level 0.65 0.9 1.15
     let mhz = unity_hz/1e6
     set unity_mhz = "$&mhz"
   end
+
+  * gain margin at the first -180 deg crossing
+  * A failed meas keeps the value set before it, so each starts from one that it can't return. A loop gain back
+  * above 0 dB past the first unity crossing is unsafe whatever the phase crossing reads, so the margin is then
+  * at most minus its peak.
+  let phase_hz = 0
+  let phase_db = 1000
+  meas ac phase_hz when loop_phase=-180 fall=1
+  if phase_hz > 0
+    meas ac phase_db find loop_db at=phase_hz
+  end
+  let gain_margin_db = -phase_db
+  let late = (real(frequency) gt unity_hz) * (loop_db gt 0)
+  let late_db = vecmax(late * loop_db)
+  if late_db > 0
+    echo "out $level V: the loop gain comes back to $&late_db dB past its first unity crossing"
+    if late_db > phase_db
+      let gain_margin_db = -late_db
+    end
+  end
+  let measured = (unity_hz gt 0) * (phase_hz gt 0) * (phase_db lt 1000)
+  if measured
+    echo "out $level V: phase -180 deg at $&phase_hz Hz, gain margin $&gain_margin_db dB"
+    let least = $least_gain_margin
+    if gain_margin_db < least
+      set least_gain_margin = "$&gain_margin_db"
+      let crossing_mhz = phase_hz/1e6
+      set phase_crossing_mhz = "$&crossing_mhz"
+    end
+  else
+    echo "out $level V: no gain margin, as the loop gain does not cross 0 dB or its phase -180 deg in the sweep"
+    set gain_margin_lost = 1
+  end
 end
 echo "dc_gain_db = $least_gain"
 if $ringing_mv > 1
@@ -71,4 +108,10 @@ else
   echo "pm_deg = $least_margin"
 end
 echo "unity_mhz = $unity_mhz"
+if $gain_margin_lost = 1
+  echo "a level has no gain margin, so there is no gain_margin_db"
+else
+  echo "gain_margin_db = $least_gain_margin"
+  echo "phase_crossing_mhz = $phase_crossing_mhz"
+end
 .endc
