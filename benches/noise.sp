@@ -74,7 +74,9 @@ let held_uvrms = 1e6*onoise_total
 let held_fall = noise1.fall
 
 * summing node at the end of phase 1, which Cv takes away
-noise v(vg1) vvin1 dec 20 1 10g
+* The summing node's density falls slowly above 1 GHz, where the pair's gate couples the tail's noise, so
+* its sweep reaches 100 GHz.
+noise v(vg1) vvin1 dec 20 1 100g
 setplot noise3
 let fall = vecmax(onoise_spectrum*(frequency ge 10k))/onoise_spectrum[length(frequency) - 1]
 setplot noise4
@@ -95,7 +97,7 @@ if abs(ln(noise7.ratio)) gt abs(ln(noise5.ratio))
   let poly_noise_ratio = noise7.ratio
 end
 echo "poly resistor noise against sqrt(4kTR): $&noise5.ratio at w=1 l=30, $&noise7.ratio at w=1 l=150"
-echo "density falls $&noise2.held_fall fold on out and $&noise4.phase1_fall fold on vg from the band to 10 GHz"
+echo "density falls $&noise2.held_fall fold on out and $&noise4.phase1_fall fold on vg from the band to 100 GHz"
 
 * figures only from the filter's operating point and a whole band
 let settled = abs(op1.out2_v - 0.9) lt 50m and abs(op1.out1_v - 0.9) lt 50m

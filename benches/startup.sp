@@ -46,6 +46,9 @@ if target < 1e-6
 else
 
   * supply ramp
+  * Trapezoidal integration rings from step to step on the supply and bias currents of the class-AB op-amp
+  * once it has started, by several percent, so the ramp runs with gear.
+  option method=gear
   tran 20n 60u
   let target = $target
   let current = vsense#branch

@@ -1,61 +1,73 @@
-* Three-stage nested-Miller op-amp, inputs at 0 V
-* Stage currents follow design/opamp_sizing.md at ss_cold, where the bias gives 0.70 of its 5 uA.
+* Three-stage nested-Miller op-amp, inputs at 0 V, class-AB output
+* Stage currents are those at tt, where the bias gives 5 uA. The design is described in design/opamp_sizing.md.
 .subckt opamp inn inp out ibias vdd vss
 
 * bias input and mirrors
-xmpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 5 uA reference, wide so that the tail and xm10 keep 50 mV over vdsat at 1.62 V
-xmpn nbias pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 2.5 uA feed for the nmos bias diode
-xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long like xm8, so the sink's mirror runs at low gm/ID
+* The pbias family runs at 0.21 uA per um of width at L 2. Its low vdsat leaves the tail 54 mV over vdsat
+* under the pair's source at sf, 85 C and 1.62 V, and 75 mV at fs_hot.
+xmpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 5 uA reference
+xmpn nbias pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 2.5 uA
+xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long like xm8
 
 * stage 1 tail
-xmtail tail pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=31.2 l=2 as=9.048 ad=9.048 ps=62.98 pd=62.98 $ 19.5 uA, 1.5 times the mirror-pole floor with Cc1, for noise
+xmtail tail pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=182.4 l=2 as=52.9 ad=52.9 ps=365.4 pd=365.4 $ 38 uA
 
 * stage 1 pair, common-centroid quad ABBA
-* Regular-threshold devices: their source sits 1.3 V to 1.45 V above the 0 V gates, which keeps the pair
-* saturated over the LVT mirror load at fs and ff, 85 C, where an LVT pair fell into triode and the gain
-* dropped under 80 dB.
-* Stage 1 runs at 1.5 times the current that offset and the mirror pole set, with gm1 and Cc1 raised together
-* so that the GBW stays and its held noise falls by 1.5.
-xm1a n1 inp tail vdd sky130_fd_pr__pfet_01v8 w=12 l=10 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ A, 240 um2 a side
-xm2a nm inn tail vdd sky130_fd_pr__pfet_01v8 w=12 l=10 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ B
-xm2b nm inn tail vdd sky130_fd_pr__pfet_01v8 w=12 l=10 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ B
-xm1b n1 inp tail vdd sky130_fd_pr__pfet_01v8 w=12 l=10 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ A
+* Regular-threshold devices keep the pair saturated over the LVT loads at the fast 85 C corners. The pair
+* keeps the second revision's gate area, which offset and the feedback factor need, and takes its larger
+* W/L from a shorter L. That lowers its source-gate voltage and leaves the tail its headroom.
+xm1a n1 inp tail vdd sky130_fd_pr__pfet_01v8 w=20 l=6 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ A
+xm2a nm inn tail vdd sky130_fd_pr__pfet_01v8 w=20 l=6 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ B
+xm2b nm inn tail vdd sky130_fd_pr__pfet_01v8 w=20 l=6 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ B
+xm1b n1 inp tail vdd sky130_fd_pr__pfet_01v8 w=20 l=6 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ A
 
 * stage 1 mirror load
-xm3 nm nm vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=8 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ lvt keeps n1 low, 240 um2
-xm4 n1 nm vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=8 as=8.7 ad=8.7 ps=60.58 pd=60.58 $ mirror output
+* The loads run at 1.26 um a uA, gm/ID near 8, so that their noise stays near the pair's.
+xm3 nm nm vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=8 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 19 uA
+xm4 n1 nm vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=8 as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 * stage 2, non-inverting
-* Stage 2 is three times the solver's size with Cc2, which keeps gm2/Cc2 and the pole pair's frequency and
-* cuts its held noise by three. Stage 3's gm3 stays far above the (k - 1) gm2 that the damping then needs.
-xm5 n2d n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=27 l=8 as=7.83 ad=7.83 ps=54.58 pd=54.58 $ the load's current density, 9 uA, and no systematic offset
-xm6 n2d n2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ long and strongly inverted, so the mirror adds little to gm2's noise
-xm7 n2 n2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ mirror output
-xm8 n2 nbias_f vss vss sky130_fd_pr__nfet_01v8 w=3.48 l=4 as=1.0092 ad=1.0092 ps=7.54 pd=7.54 $ 9 uA sink at low gm/ID, 0.15 V over vdsat at fs_hot
+xm5 n2d n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=19 l=8 as=5.51 ad=5.51 ps=38.58 pd=38.58 $ 15 uA at the loads' density, no systematic offset
+xm6 n2d n2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ strongly inverted, little noise
+xm7 n2 n2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm8 n2 nbias_f vss vss sky130_fd_pr__nfet_01v8 w=4.66 l=4 as=1.351 ad=1.351 ps=9.9 pd=9.9 $ 15 uA
 
 * bias line filters
-* The gates of xm8, xmpn, xmtail and xm10 draw no current, so a poly resistor into a MOS capacitor takes
-* the bias block's noise and the nbias diode's off them above a few hundred kilohertz, where the loop no
-* longer suppresses it. Larger filters (4 Mohm into 4 pF) gained under 2% of held noise and needed a start-up
-* bypass, so these are kept fast enough to follow the bias as it starts.
+* The gates of xm8, xmpn, xmtail and xmpor draw no current, so a poly resistor into a capacitor keeps the
+* bias block's noise off them above a few hundred kilohertz.
 xrf1 nbias nbias_f vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
-xcf1 vss nbias_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 4 pF in four, tau 0.8 us
+xcf1 vss nbias_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 4 pF in four
 xcf2 vss nbias_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xcf3 vss nbias_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xcf4 vss nbias_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xrp1 ibias pf1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 400 kohm in two
 xrp2 pf1 pbias_f vss sky130_fd_pr__res_high_po w=0.35 l=200
-xcp1 vdd pbias_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 4 pF to vdd, the sources' rail, tau 1.6 us
-xcp2 vdd pbias_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xcp3 vdd pbias_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xcp4 vdd pbias_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=12 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xcp pbias_f vdd sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, MIM because a PMOS gate 0.35 V below vdd is depleted
 
-* stage 3
-xm9 out n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ driver, gm3 well above the 245 uS needed
-xm10 out pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=2 as=26.1 ad=26.1 ps=180.58 pd=180.58 $ 56 uA, 39 uA at ss_cold, 1.24 times the slew need with both Miller capacitors
+* stage 3, class AB
+* xm10's gate follows n2 through xcq above 60 kHz and sits at the reference's level through xrq below it, so
+* the output sources its slew current on demand and rests at 38 uA. xrq returns to ibias, not to pbias_f,
+* because a slew leaves charge on pg that would otherwise reach the tail and the summing node.
+xm9 out n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm10 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=175 l=2 as=50.75 ad=50.75 ps=350.6 pd=350.6 $ 38 uA, gm3 for a gain margin over 7 dB
+xrq1 ibias pq1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 400 kohm in two
+xrq2 pq1 pg vss sky130_fd_pr__res_high_po w=0.35 l=200
+xcq pg n2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, about three times xm10's gate
+
+* power-on bypass
+* xcq and xcp would hold pg and pbias_f for several microseconds after the bias starts, so both are tied to
+* ibias until xcpor has charged from a pbias copy, about 5 us after the bias runs.
+xmpor por pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=2 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ 0.25 uA
+xcpor por vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF
+xpor1p porb por vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpor1n porb por vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpor2p bypass porb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpor2n bypass porb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsp ibias bypass pbias_f vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xsq ibias bypass pg vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * Miller capacitors, bottom plates on out
-xcc1 n1 out sky130_fd_pr__cap_mim_m3_1 w=58.1 l=58.1 $ Cc1 6.75 pF, gm1 over the solver's GBW
-xcc2 n2 out sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ Cc2 3 pF, three times the solver's with gm2, for noise
+xcc1 n1 out sky130_fd_pr__cap_mim_m3_1 w=92.2 l=92.2 $ Cc1 17 pF, the second revision's GBW
+xcc2 n2 out sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ Cc2 5 pF
 
 .ends
