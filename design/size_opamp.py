@@ -39,12 +39,14 @@ MIRROR_NODE = 2.5e-12
 MIRROR_POLE_RATIO = 5.0
 
 # As built
-# The pair and its loads have twice the solver's area for offset, which raises gm1, so Cc1 follows it. Stage 1
-# and stage 2 are then scaled with their Miller capacitors for noise, which keeps the GBW and omega0 and cuts
-# each stage's held noise power by its factor. Stage 3 carries the slew floor of the larger capacitors.
-OFFSET_SCALE_STAGE1 = 1.5
-NOISE_SCALE_STAGE1 = 1.5
-NOISE_SCALE_STAGE2 = 3.0
+# The pair and its loads have twice the solver's area for offset. Stage 1 and stage 2 are scaled with their
+# Miller capacitors for noise, which keeps the GBW. Stage 3 is class AB and slews on demand, so its rest
+# current only sets gm3, which the built gm2 and the gain margin ask for. Currents are those of ip/opamp.spice's
+# mirror ratios at the slowest corner, where the bias gives 0.70 of its 5 uA.
+CC1_BUILT = 17e-12
+CC2_BUILT = 5e-12
+BIAS_SLOW = 0.70
+CURRENTS_BUILT_TT = {"input pair": 38e-6, "stage 2": 30e-6, "stage 3": 36.5e-6}
 
 # Search grid
 CC1_GRID = np.round(np.arange(CC1_MIN * 1e12, 6.0 + 1e-9, 0.1), 1) * 1e-12
@@ -129,18 +131,12 @@ def solve():
 
 
 def built(amplifier, stages):
-    """The as-built gm, Miller capacitors and stage currents at the slowest corner."""
-    pair, second, third = stages
-    stage1 = OFFSET_SCALE_STAGE1 * NOISE_SCALE_STAGE1
-    cc1 = stage1 * amplifier.cc1
-    cc2 = NOISE_SCALE_STAGE2 * amplifier.cc2
-    scaled = NmcAmplifier(stage1 * amplifier.gm1, NOISE_SCALE_STAGE2 * amplifier.gm2, amplifier.gm3,
-                          cc1, cc2, amplifier.load)
-    currents = {
-        "input pair": NOISE_SCALE_STAGE1 * pair.current,
-        "stage 2": NOISE_SCALE_STAGE2 * second.current,
-        "stage 3": max(third.current, SLEW_MARGIN * SLEW_RATE * (LOAD_FILTER + cc1 + cc2)),
-    }
+    """The as-built gm and Miller capacitors, and the stage currents at the slowest corner."""
+    stage1 = CC1_BUILT / amplifier.cc1
+    stage2 = CC2_BUILT / amplifier.cc2
+    scaled = NmcAmplifier(stage1 * amplifier.gm1, stage2 * amplifier.gm2, amplifier.gm3,
+                          CC1_BUILT, CC2_BUILT, amplifier.load)
+    currents = {name: BIAS_SLOW * current for name, current in CURRENTS_BUILT_TT.items()}
     return scaled, currents
 
 
@@ -214,11 +210,13 @@ def render():
         "",
         "## As built",
         "",
-        "The pair and its loads have twice the solver's area for offset at the same current, so gm1 and Cc1 "
-        f"rise by {OFFSET_SCALE_STAGE1:g}. For noise, stage 1 is then scaled by {NOISE_SCALE_STAGE1:g} and stage 2 by "
-        f"{NOISE_SCALE_STAGE2:g}, each with its Miller capacitor, which keeps the GBW and omega0. Stage 3 takes the "
-        "slew floor of the larger capacitors, from which the built xm10 falls short by 5% at ss_cold (1.24 times "
-        "the slew rate instead of 1.3).",
+        "The pair and its loads have twice the solver's area for offset. For noise, stage 1 and stage 2 are then "
+        f"scaled with their Miller capacitors, by {scaled.cc1 / amplifier.cc1:.2f} and {scaled.cc2 / amplifier.cc2:.2f}, "
+        "which keeps the GBW. Stage 3 is class AB. It slews on demand, so the solver's slew floor no longer applies, "
+        "and its rest current sets gm3, which follows the built gm2 for the pole pair's damping and a gain margin "
+        "over 6 dB. gm2 is that of a Miller-scaled solver stage, while the built xm5 runs at gm/ID near 8 and gives "
+        "more, and the built pole pair sits above the solver's. Currents are at the slowest "
+        f"corner, {BIAS_SLOW:g} of their tt values.",
         "",
         "| Quantity | Solver | As built |",
         "|---|---|---|",
@@ -227,7 +225,6 @@ def render():
         f"| gm1 | {amplifier.gm1 * 1e6:.1f} uS | {scaled.gm1 * 1e6:.1f} uS |",
         f"| gm2 | {amplifier.gm2 * 1e6:.1f} uS | {scaled.gm2 * 1e6:.1f} uS |",
         f"| GBW | {amplifier.gbw * 1e-6:.3f} MHz | {scaled.gbw * 1e-6:.3f} MHz |",
-        f"| omega0 / 2 pi | {amplifier.omega0 / (2e6 * math.pi):.3f} MHz | {scaled.omega0 / (2e6 * math.pi):.3f} MHz |",
         f"| input pair current | {pair.current * 1e6:.2f} uA | {currents['input pair'] * 1e6:.2f} uA |",
         f"| stage 2 current | {stages[1].current * 1e6:.2f} uA | {currents['stage 2'] * 1e6:.2f} uA |",
         f"| stage 3 current | {stages[2].current * 1e6:.2f} uA | {currents['stage 3'] * 1e6:.2f} uA |",

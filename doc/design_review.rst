@@ -317,3 +317,68 @@ checked by hand before it was built. Findings 30 and 32 concern the biquad, whic
        entry carries no parameter, so those stay four short decks.
      - corner, tone, power, modes and loop gave the same figures at tt before and after the change, and
        loop_test_pin the same but for 5 pV of its ringing figure
+
+Op-amp, third revision
+----------------------
+
+The landed noise work and the plan for the op-amp's third revision were read against the built op-amp.
+Findings 30 and 32 concern the biquad, which is not built yet, and stay open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The stage-1 tail kept 0.256 V against a vdsat of 0.277 V at fs_hot, and 0.206 against 0.232 V at sf 85 C
+       1.62 V, under the regular-threshold pair's 1.36 to 1.41 V of source-gate voltage.
+     - Current source in triode, unseen
+     - The pbias family at 0.21 uA per um at L 2 (xmtail W 182.4), the pair at W 20 L 6 for the same area, and a
+       bench that prints vds - vdsat of every current source, xm5, the mirrors and the pair.
+     - headroom row (at least 50 mV) at every corner, ``make crossings``
+   * - 34
+     - The pbias_f filter's regular PMOS capacitors sat in depletion, about 1 pF instead of 4 pF.
+     - Filter corner four times too high, comments wrong
+     - A 4 pF MIM capacitor to vdd. The netlist's comment and ``doc/failures.md`` are corrected.
+     - noise row (stretch), the netlist
+   * - 35
+     - Stage 1's loads ran at twice the pair's gm/ID and made 42% of the held noise, and the class-A stage 3 took
+       56 of 101 uA, so the out-of-reach record assumed a class-A stage 3.
+     - Out-of-reach record not shown for the architecture
+     - A fourth recorded attempt with both changes (``doc/failures.md``).
+     - noise row (stretch), ``make noise-split`` at tt and fs_hot
+   * - 36
+     - gm3 taken from the solver's stage 2 leaves the built loop with a gain margin near 1.6 dB, which the Bode
+       phase margin does not show.
+     - Near-unstable loop, unseen
+     - gm3 from the built gm2. At 24 uA of rest current the schematic gave 4.7 to 5.1 dB, so xm10 rests at 38 uA
+       and stage 2 runs at 15 uA. The loop benches print the gain margin, with a second unity crossing read as no
+       margin.
+     - gain_margin and gain_margin_test_pin rows (at least 6 dB), loop_stability rows, ``tests/test_loop_margin.py``
+   * - 37
+     - A quasi-floating gate slow enough for slewing lags pbias at the end of the supply ramp and misses the
+       op-amp's start-up row.
+     - Misses amp_startup
+     - Switches tie pg and pbias_f to ibias until a delay capacitor, charged from a pbias copy and squared by two
+       inverters, releases them after the bias has settled.
+     - amp_startup row at every corner
+   * - 38
+     - The noise arithmetic scaled every source as one over the current, while the bias block, the bias input
+       and stage 3 stay.
+     - Expected figure optimistic
+     - The fourth attempt's measured figures, not the arithmetic, stand with the pending row.
+     - noise row (stretch), ``doc/failures.md``
+   * - 39
+     - A wider pair at the same gm/ID loads vg, and beta in phase 2 falls from 0.61 to 0.57.
+     - Settling longer than budgeted
+     - The pair keeps its gate area at a shorter L. The model bench reads beta at every corner.
+     - settling and settling_mismatch rows, model bench's beta figure
+   * - 40
+     - Loads near W 12 at the revision's current put xm5 in triode at sf 85 C 1.62 V.
+     - Current source in triode
+     - The loads and xm5 sized by current density (loads W 24, xm5 W 19 at L 8).
+     - headroom row, which includes xm5 and the pair, ``make crossings``

@@ -182,18 +182,16 @@ def test_stage_takes_its_largest_floor(floors):
     assert stage.gm_id == pytest.approx(10.0)
 
 
-def test_built_scaling_keeps_the_loop(sizing):
+def test_built_scaling_keeps_the_gbw(sizing):
     design, gbw, amplifier, stages, total, unity_crossover = sizing
     scaled, currents = size_opamp.built(amplifier, stages)
 
-    assert scaled.cc1 == pytest.approx(2.25 * amplifier.cc1)
-    assert scaled.cc2 == pytest.approx(3.0 * amplifier.cc2)
+    assert scaled.cc1 == pytest.approx(17e-12)
+    assert scaled.cc2 == pytest.approx(5e-12)
+    assert scaled.gm1 / amplifier.gm1 == pytest.approx(17e-12 / amplifier.cc1)
     assert scaled.gbw == pytest.approx(amplifier.gbw, rel=1e-12)
-    assert scaled.omega0 == pytest.approx(amplifier.omega0, rel=1e-12)
-    assert currents["input pair"] == pytest.approx(1.5 * stages[0].current)
-    assert currents["stage 2"] == pytest.approx(3.0 * stages[1].current)
-    assert currents["stage 3"] == pytest.approx(1.3 * 1.5e6 * (11.5e-12 + scaled.cc1 + scaled.cc2))
-    assert currents["stage 3"] > stages[2].current
+    assert currents["input pair"] == pytest.approx(0.70 * 38e-6)
+    assert currents["stage 3"] == pytest.approx(0.70 * 36.5e-6)
 
 
 def test_sizing_table_is_current():

@@ -79,16 +79,25 @@ every mode line changes only at a rising clk edge.
 ## Op-amp
 
 The op-amp (`ip/opamp.spice`) is a three-stage nested-Miller amplifier with its inputs at VSS: a
-common-centroid PMOS pair over LVT NMOS mirror loads, a non-inverting second stage and an NMOS common-source
-output stage. `design/size_opamp.py` solves the settling-time equations for the least current that settles
-0.05% in 2 us, and writes `design/opamp_sizing.md`, which also gives the op-amp as built. The pair and its loads
-have twice the solver's area for offset. For noise, stage 1 then runs at 1.5 times and stage 2 at three times the
-solver's current, each with its Miller capacitor (Cc1 6.75 pF, Cc2 3 pF), so the GBW and the pole pair stay
-where the solver put them, and stage 3 carries the slew rate into the larger load. The gates of the current
-sources and of stage 2's sink draw no current, so their bias lines pass through 200 kOhm and 400 kOhm poly
-resistors into 4 pF MOS capacitors, which keep the bias block's noise off the output. The filters follow the bias
-at start-up within a few microseconds, and the amp_startup row holds the op-amp's supply current within 1% of its
-final value 20 us after the supply starts to ramp.
+common-centroid PMOS pair over LVT NMOS mirror loads, a non-inverting second stage and a class-AB output stage.
+`design/size_opamp.py` solves the settling-time equations for the least current that settles 0.05% in 2 us,
+and writes `design/opamp_sizing.md`. The built op-amp keeps the solver's GBW and spends its current on noise
+and headroom. Stage 1 runs at 38 uA with Cc1 at 17 pF, its loads at about 1.26 um of width per uA (gm/ID near
+8) so that they add little to the pair's noise, and the pair keeps its gate area at a shorter L, which holds
+the feedback factor at 0.61 and leaves the tail its headroom. Stage 2 runs at 15 uA with Cc2 at 5 pF. The
+pbias family (the reference diode, the tail and the output PMOS) runs at 0.21 uA per um of width at L 2, so
+every current source, xm5, the mirrors and the pair keep at least 50 mV over vdsat at 1.62 V (headroom row).
+
+The output PMOS has a quasi-floating gate. A 5 pF MIM capacitor drives it from n2 above about 60 kHz, and
+400 kOhm of res_high_po holds its mean at the reference diode's level, so the stage rests at 38 uA and sources
+its slew current on demand. Its rest current sets gm3, and with it the damping of the pole pair, which the gain
+margin rows hold at 6 dB or more. The resistor returns to the reference diode rather than to the filtered bias
+line, because the charge that a slew leaves on the gate would otherwise reach the tail and the summing node. At
+power-on two switches tie the gate and the filtered bias line to the reference until a 3 pF capacitor, charged
+from a copy of the bias and squared by two inverters, releases them about 5 us after the bias runs, so the
+op-amp's current is within 1% of its final value 12.5 to 16 us after the supply starts to ramp. The gates of
+the current sources and of stage 2's sink draw no current, so their bias lines pass through 200 kOhm and
+400 kOhm poly resistors into 4 pF of NMOS and MIM capacitance, which keep the bias block's noise off them.
 
 ## Model, noise and controller
 

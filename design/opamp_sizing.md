@@ -46,20 +46,19 @@ Each branch takes the largest of its floors. The gm/ID floor is the current at g
 
 ## As built
 
-The pair and its loads have twice the solver's area for offset at the same current, so gm1 and Cc1 rise by 1.5. For noise, stage 1 is then scaled by 1.5 and stage 2 by 3, each with its Miller capacitor, which keeps the GBW and omega0. Stage 3 takes the slew floor of the larger capacitors, from which the built xm10 falls short by 5% at ss_cold (1.24 times the slew rate instead of 1.3).
+The pair and its loads have twice the solver's area for offset. For noise, stage 1 and stage 2 are then scaled with their Miller capacitors, by 5.67 and 5.00, which keeps the GBW. Stage 3 is class AB. It slews on demand, so the solver's slew floor no longer applies, and its rest current sets gm3, which follows the built gm2 for the pole pair's damping and a gain margin over 6 dB. gm2 is that of a Miller-scaled solver stage, while the built xm5 runs at gm/ID near 8 and gives more, and the built pole pair sits above the solver's. Currents are at the slowest corner, 0.7 of their tt values.
 
 | Quantity | Solver | As built |
 |---|---|---|
-| Cc1 | 3.00 pF | 6.75 pF |
-| Cc2 | 1.00 pF | 3.00 pF |
-| gm1 | 21.0 uS | 47.4 uS |
-| gm2 | 17.1 uS | 51.2 uS |
+| Cc1 | 3.00 pF | 17.00 pF |
+| Cc2 | 1.00 pF | 5.00 pF |
+| gm1 | 21.0 uS | 119.3 uS |
+| gm2 | 17.1 uS | 85.3 uS |
 | GBW | 1.117 MHz | 1.117 MHz |
-| omega0 / 2 pi | 3.037 MHz | 3.037 MHz |
-| input pair current | 9.02 uA | 13.53 uA |
-| stage 2 current | 3.90 uA | 11.70 uA |
-| stage 3 current | 30.23 uA | 41.44 uA |
-| total | 43.14 uA | 66.66 uA |
+| input pair current | 9.02 uA | 26.60 uA |
+| stage 2 current | 3.90 uA | 21.00 uA |
+| stage 3 current | 30.23 uA | 25.55 uA |
+| total | 43.14 uA | 73.15 uA |
 
 ## Assumptions
 

@@ -278,3 +278,55 @@ cells, so ngspice stopped on an unknown subcircuit. The bench now lists clock_ge
 run of the resized op-amp (commit 03d8541) the starved stage-3 fault no longer applied, because a later
 comment on xm10 had changed its line, and the faults check failed. The patch was regenerated against the
 current line.
+
+## Tail out of saturation after the noise work
+
+The second revision's pair (regular threshold, L 10) took 1.36 V to 1.41 V of source-gate voltage at 1.62 V
+and 85 C, which left the tail 0.256 V against a vdsat of 0.277 V at fs_hot, so the tail ran in triode with ten
+times its saturated output conductance. No row failed, because the pair's common mode is fixed, but the earlier
+entry on the pair's headroom had called this fixed. The headroom bench (`benches/headroom.py`) now prints
+vds - vdsat of every current source, xm5, the mirrors and the pair with out at 0.65 V and 1.15 V, and an own row
+holds the least at 50 mV. On that op-amp it read -20.3 mV at fs_hot extracted (commit 8567fce). The third
+revision runs the pbias family at 0.21 uA per um (xmtail W 182.4 at L 2) and the pair at W 20 L 6 for the same
+gate area. With the pair first at W 17 L 7 the tail kept 54 mV at sf 85 C 1.62 V but only 28 mV at ff 85 C
+1.62 V with low R and C, where the bias runs fastest. W 20 L 6 gives 76 mV there and 54 to 315 mV over the
+CI corners (schematic, commit 8489839). The shorter pair raised the GBW by 20%, so Cc1 went from 14.5 to 17 pF.
+
+## Class-AB gate returning to the filtered bias line
+
+The first class-AB stage 3 biased xm10's gate pg from pbias_f through 400 kohm. The settle bench then gave
+3.90 us at ss_hot on the schematic, with out still creeping by 1 mV between 5 us and 8 us. A slew leaves charge
+on pg, and through the resistor it reached pbias_f, which moved the tail's current and so the pair's source
+voltage. The pair's gate capacitance at vg turned that into charge at the summing node. A 4 Mohm resistor gave
+2.00 us but an end error of -0.45 mV against charge balance. Returned to ibias, the reference's low-impedance
+diode node, 400 kohm gives 2.02 us and -0.15 mV, and 4 Mohm 2.00 us and -0.10 mV, so 400 kohm was kept.
+
+## Gain margin under 6 dB with a small class-AB stage
+
+At the planned 24 uA of rest current (xm10 W 115.2) the loop bench's gain margin was 4.7 to 5.1 dB at tt on the
+schematic, with a phase margin of 72 degrees. The built gm2 (xm5, 180 uS at tt) is well above the second
+revision's, and the pole pair's damping follows gm3 - gm2. A wider xm9 or a larger coupling capacitor gained
+under 0.5 dB, a larger Cc2 about as much, and the margin followed xm10's share of gm3. Stage 2 went down to
+15 uA (xm5 W 19) and xm10 up to 38 uA (W 175), with Cc2 at 5 pF. The least gain margin is now 7.2 dB at ff_cold
+and the least phase margin 63.7 degrees at sf 85 C 1.62 V (schematic, commit 8489839).
+
+## Op-amp start-up with the class-AB gate
+
+The first power-on bypass drove its two switches straight from the delay capacitor's node, so they turned off
+gradually. While the output was still rising, a switch already weak let the output's swing couple through xcq
+onto pg, and pg then recovered through 400 kohm and xm10's gate capacitance. The op-amp's current reached its 1%
+window 22.5 to 29.4 us after the ramp started. Two inverters now square the delay, and a 3 pF delay capacitor
+holds the bypass until the bias has settled at every corner, which gives 12.5 to 16.0 us (schematic).
+
+## Trapezoidal ringing in the start-up bench
+
+With the class-AB op-amp, the start-up bench's bias and supply currents alternated by 1.7% and 0.5% from one
+time step to the next after start-up, at any step size, and ibias then never stayed within its 1% window. With
+gear integration the currents are steady at the operating point's values, so the ramp now runs with gear.
+
+## Phase-1 noise band
+
+The noise bench prints a figure only when the density has fallen a thousandfold from its band to the top of the
+sweep. With the wider tail, the summing node's phase-1 density fell only 815 times by 10 GHz, because the tail's
+noise couples through the pair's gate. The phase-1 sweeps of the noise and noise-split benches now reach 100 GHz,
+where the density has fallen 1636 times at tt (schematic).
