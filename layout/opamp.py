@@ -8,66 +8,76 @@ import klayout.db as db
 
 # Device sizes in um. They must agree with ip/opamp.spice, which the script checks before it draws.
 DEVICES = {
-    # name      type    W     L    drain      gate       source
-    "xmpb":   ("plvt", 8,    2,   "ibias",   "ibias",   "vdd"),
-    "xmpn":   ("plvt", 4,    2,   "nbias",   "pbias_f", "vdd"),
-    "xmnb":   ("n",    1,    4,   "nbias",   "nbias",   "vss"),
-    "xmtail": ("plvt", 31.2, 2,   "tail",    "pbias_f", "vdd"),
-    "xm1a":   ("p",    12,   10,  "n1",      "inp",     "tail"),
-    "xm2a":   ("p",    12,   10,  "nm",      "inn",     "tail"),
-    "xm2b":   ("p",    12,   10,  "nm",      "inn",     "tail"),
-    "xm1b":   ("p",    12,   10,  "n1",      "inp",     "tail"),
-    "xm3":    ("nlvt", 30,   8,   "nm",      "nm",      "vss"),
-    "xm4":    ("nlvt", 30,   8,   "n1",      "nm",      "vss"),
-    "xm5":    ("nlvt", 27,   8,   "n2d",     "n1",      "vss"),
-    "xm6":    ("plvt", 3,    4,   "n2d",     "n2d",     "vdd"),
-    "xm7":    ("plvt", 3,    4,   "n2",      "n2d",     "vdd"),
-    "xm8":    ("n",    3.48, 4,   "n2",      "nbias_f", "vss"),
-    "xm9":    ("nlvt", 20,   0.5, "out",     "n2",      "vss"),
-    "xm10":   ("plvt", 90,   2,   "out",     "pbias_f", "vdd"),
-    "xcf1":   ("n",    10,   12,  "vss",     "nbias_f", "vss"),
-    "xcf2":   ("n",    10,   12,  "vss",     "nbias_f", "vss"),
-    "xcf3":   ("n",    10,   12,  "vss",     "nbias_f", "vss"),
-    "xcf4":   ("n",    10,   12,  "vss",     "nbias_f", "vss"),
-    "xcp1":   ("p",    10,   12,  "vdd",     "pbias_f", "vdd"),
-    "xcp2":   ("p",    10,   12,  "vdd",     "pbias_f", "vdd"),
-    "xcp3":   ("p",    10,   12,  "vdd",     "pbias_f", "vdd"),
-    "xcp4":   ("p",    10,   12,  "vdd",     "pbias_f", "vdd"),
+    # name      type    W      L    drain      gate       source
+    "xmpb":   ("plvt", 24,    2,   "ibias",   "ibias",   "vdd"),
+    "xmpn":   ("plvt", 12,    2,   "nbias",   "pbias_f", "vdd"),
+    "xmnb":   ("n",    1,     4,   "nbias",   "nbias",   "vss"),
+    "xmtail": ("plvt", 182.4, 2,   "tail",    "pbias_f", "vdd"),
+    "xm1a":   ("p",    20,    6,   "n1",      "inp",     "tail"),
+    "xm2a":   ("p",    20,    6,   "nm",      "inn",     "tail"),
+    "xm2b":   ("p",    20,    6,   "nm",      "inn",     "tail"),
+    "xm1b":   ("p",    20,    6,   "n1",      "inp",     "tail"),
+    "xm3":    ("nlvt", 24,    8,   "nm",      "nm",      "vss"),
+    "xm4":    ("nlvt", 24,    8,   "n1",      "nm",      "vss"),
+    "xm5":    ("nlvt", 19,    8,   "n2d",     "n1",      "vss"),
+    "xm6":    ("plvt", 5,     4,   "n2d",     "n2d",     "vdd"),
+    "xm7":    ("plvt", 5,     4,   "n2",      "n2d",     "vdd"),
+    "xm8":    ("n",    4.66,  4,   "n2",      "nbias_f", "vss"),
+    "xm9":    ("nlvt", 20,    0.5, "out",     "n2",      "vss"),
+    "xm10":   ("plvt", 175,   2,   "out",     "pg",      "vdd"),
+    "xcf1":   ("n",    10,    12,  "vss",     "nbias_f", "vss"),
+    "xcf2":   ("n",    10,    12,  "vss",     "nbias_f", "vss"),
+    "xcf3":   ("n",    10,    12,  "vss",     "nbias_f", "vss"),
+    "xcf4":   ("n",    10,    12,  "vss",     "nbias_f", "vss"),
+    "xmpor":  ("plvt", 1.2,   2,   "por",     "pbias_f", "vdd"),
+    "xpor1p": ("p",    1,     0.5, "porb",    "por",     "vdd"),
+    "xpor1n": ("n",    1,     0.5, "porb",    "por",     "vss"),
+    "xpor2p": ("p",    1,     0.5, "bypass",  "porb",    "vdd"),
+    "xpor2n": ("n",    1,     0.5, "bypass",  "porb",    "vss"),
+    "xsp":    ("plvt", 3,     0.5, "ibias",   "bypass",  "pbias_f"),
+    "xsq":    ("plvt", 3,     0.5, "ibias",   "bypass",  "pg"),
 }
 
-# MIM capacitors: W, L, top plate, bottom plate, and the row beside which the top plate's lead runs
+# MIM capacitors: W, L, top plate, bottom plate, column (0 is left of the rings), and the rows beside which
+# the top and bottom plates' leads run. A bottom plate given as a capacitor's name shares that one's sheet.
 CAPS = {
-    "xcc1": (58.1, 58.1, "n1", "out", 3),
-    "xcc2": (38.7, 38.7, "n2", "out", 1),
+    "xcp":   (44.7, 44.7, "pbias_f", "vdd", 0, 1, 1),
+    "xcpor": (38.7, 38.7, "por",     "vss", 0, 4, 4),
+    "xcq":   (50,   50,   "pg",      "n2",  1, 0, 1),
+    "xcc2":  (50,   50,   "n2",      "out", 1, 4, 4),
+    "xcc1":  (92.2, 92.2, "n1",      "out", 2, 2, "xcc2"),
 }
-BOTTOM_PLATE_ROW = 2
+CORRIDOR_ROW = 2
 
-# res_high_po resistors, W, L and their two ends, each folded into a U of two legs
+# res_high_po resistors, W, L and their two ends, each folded into a U of two legs, the first nearest the trunks
 RESISTORS = {
-    "xrf1": (0.35, 200, "nbias", "nbias_f"),
+    "xrq1": (0.35, 200, "ibias", "pq1"),
+    "xrq2": (0.35, 200, "pq1", "pg"),
     "xrp1": (0.35, 200, "ibias", "pf1"),
     "xrp2": (0.35, 200, "pf1", "pbias_f"),
+    "xrf1": (0.35, 200, "nbias", "nbias_f"),
 }
 
 # Rows from top to bottom. A chain shares diffusion wherever its nets allow, "xm3/2" is half of xm3's
-# fingers, and the nets in "up" leave the row upwards.
+# fingers, and the nets in "up" leave the row upwards. Stage 3 ends its rows on the right, nearest xcq and xrq.
 ROWS = [
-    dict(kind="p", finger=10, up={"vdd"}, dummies=False,
-         chains=[["xcp1", "xcp2", "xcp3", "xcp4"]]),
-    dict(kind="p", finger=9, up={"ibias", "n2d", "pbias_f"}, dummies=False,
-         chains=[["xmpb"], ["xmpn"], ["xmtail"], ["xm6", "xm7"], ["xm10"]]),
-    dict(kind="p", finger=12, up={"tail", "vdd"}, dummies=True,
+    dict(kind="p", finger=12.5, up={"vdd", "n2d", "por", "bypass", "ibias"}, dummies=False,
+         chains=[["xm6", "xm7"], ["xpor1p", "xpor2p"], ["xsp", "xsq"], ["xm10"]]),
+    dict(kind="p", finger=12.5, up={"ibias", "nbias", "por"}, dummies=False,
+         chains=[["xmpb"], ["xmpn"], ["xmpor"], ["xmtail"]]),
+    dict(kind="p", finger=10, up={"tail", "vdd"}, dummies=True,
          chains=[["xm1a", "xm2a", "xm2b", "xm1b"]]),
-    dict(kind="n", finger=15, up={"n1", "nm"}, dummies=True,
+    dict(kind="n", finger=12, up={"n1", "nm"}, dummies=True,
          chains=[["xm3/2", "xm4/2", "xm4/2", "xm3/2"]]),
-    dict(kind="n", finger=9, up={"n1", "nbias", "n2"}, dummies=False,
-         chains=[["xmnb"], ["xm8"], ["xm5"], ["xm9"]]),
+    dict(kind="n", finger=10, up={"n1", "n2d", "n2", "nbias", "por"}, dummies=False,
+         chains=[["xmnb"], ["xm8"], ["xm5"], ["xpor1n", "xpor2n"], ["xm9"]]),
     dict(kind="n", finger=10, up={"nbias_f"}, dummies=False,
          chains=[["xcf1", "xcf2", "xcf3", "xcf4"]]),
 ]
 
 # vertical met1 wires right of the rows, inner first
-TRUNKS = ["tail", "nm", "n2d", "n1", "n2", "out", "nbias", "nbias_f", "ibias", "pbias_f"]
+TRUNKS = ["tail", "nm", "n1", "n2d", "n2", "out", "pg", "bypass", "porb", "por", "nbias", "nbias_f", "ibias",
+          "pbias_f"]
 RAILS = {"p": "vdd", "n": "vss"}
 
 LAYERS = {
@@ -92,6 +102,11 @@ RING_MARGIN = 0.6
 LEG_PITCH = 0.83
 RES_HEAD = 2.08
 FOOT_PITCH = 0.5
+SHEET = 0.5
+CORRIDOR = 4.0
+COLUMN_GAP = 3.0
+LEAD_PITCH = 1.2
+LEAD_WIDTH = 0.8
 
 
 def check_table(path):
@@ -334,6 +349,78 @@ def draw_resistors(canvas, x0, y0):
     return right, feet
 
 
+def drop(canvas, x, y, layer):
+    """Vias from a lead on met3 or met4 down to a met1 trunk or rail."""
+    if layer == "met4":
+        canvas.square("via3", x, y, 0.2)
+        canvas.square("met3", x, y, 0.6)
+    canvas.square("via2", x, y, 0.2)
+    canvas.square("met2", x, y, 0.6)
+    via1(canvas, x, y)
+
+
+def draw_capacitors(canvas, rows, trunk_x, tracks, res_right):
+    """MIM capacitors in columns, with met4 and met3 leads level with the middles of rows, where no met2 lies."""
+    def middle(row):
+        return rows[row]["y"] + rows[row]["height"] / 2
+
+    # lead heights, spread about their rows' middles
+    beside = {}
+    for name, (*_, top_row, bottom_row) in CAPS.items():
+        for end, row in (("top", top_row), ("bottom", bottom_row)):
+            if isinstance(row, int):
+                beside.setdefault(row, []).append((name, end))
+    lead_y = {}
+    for row, ends in beside.items():
+        for k, end in enumerate(ends):
+            lead_y[end] = middle(row) + (k - (len(ends) - 1) / 2) * LEAD_PITCH
+
+    # plates, the first of a column above the corridor and the second below it
+    corridor = middle(CORRIDOR_ROW)
+    plates = {}
+    x = res_right + COLUMN_GAP
+    for column in sorted({cap[4] for cap in CAPS.values()}):
+        names = [name for name, cap in CAPS.items() if cap[4] == column]
+        for k, name in enumerate(names):
+            width, length = CAPS[name][:2]
+            if len(names) == 1:
+                bottom = corridor - length / 2
+            else:
+                bottom = corridor + CORRIDOR / 2 if k == 0 else corridor - CORRIDOR / 2 - length
+            left = -COLUMN_GAP - width if column == 0 else x
+            plates[name] = (left, bottom, left + width, bottom + length)
+        if column:
+            x += max(CAPS[name][0] for name in names) + COLUMN_GAP
+
+    for name, (x0, y0, x1, y1) in plates.items():
+        canvas.box("capm", x0, y0, x1, y1)
+        canvas.box("met4", x0, y0, x1, y1)
+        cut_array(canvas, "via3", x0 + 0.5, y0 + 0.5, x1 - 0.5, y1 - 0.5, 1.0)
+        canvas.box("met3", x0 - SHEET, y0 - SHEET, x1 + SHEET, y1 + SHEET)
+        shared = CAPS[name][6]
+        if isinstance(shared, str):
+            other = plates[shared]
+            canvas.box("met3", other[2], max(y0, other[1]) - SHEET, x0, min(y1, other[3]) + SHEET)
+
+    # leads to the trunks, or to the rail on a ring's left side
+    for (name, end), y in lead_y.items():
+        x0, y0, x1, y1 = plates[name]
+        net, layer = (CAPS[name][2], "met4") if end == "top" else (CAPS[name][3], "met3")
+        assert y0 + 1 < y < y1 - 1, f"the {net} lead misses {name}"
+        x = trunk_x[net] if net in trunk_x else RING_TAP / 2
+        inset = 1.0 if end == "top" else 0
+        if CAPS[name][4] == 0:
+            span = (x1 - inset, x + 0.3)
+        else:
+            span = (x - 0.3, x0 + inset)
+        for other, (u0, v0, u1, v1) in plates.items():
+            if other != name and span[0] < u1 and u0 < span[1]:
+                assert not v0 - 1.5 < y < v1 + 1.5, f"the {net} lead crosses {other}"
+        canvas.box(layer, span[0], y - LEAD_WIDTH / 2, span[1], y + LEAD_WIDTH / 2)
+        drop(canvas, x, y, layer)
+        tracks[net].append((y, x, x))
+
+
 def main(gds="build/layout/opamp.gds", schematic="ip/opamp.spice"):
     check_table(schematic)
     canvas = Canvas("opamp")
@@ -386,48 +473,14 @@ def main(gds="build/layout/opamp.gds", schematic="ip/opamp.spice"):
             canvas.box("met1", x - 0.125, foot_y - 2.05, x_next + 0.125, foot_y + 0.055)
             canvas.label("met1", net, (x + x_next) / 2, foot_y - 1.0)
         elif net in trunk_x:
+            canvas.box("met1", x - 0.125, level, x + 0.125, foot_y - 2.0)
             via1(canvas, x, level)
             via1(canvas, trunk_x[net], level)
             canvas.box("met2", trunk_x[net] - 0.2, level - 0.15, x + 0.2, level + 0.15)
             tracks[net].append((level, trunk_x[net], trunk_x[net]))
             level -= FOOT_PITCH
 
-    # Miller capacitors, stacked right of the resistors
-    # Each lead runs on met2 level with the middle of a row, where no track lies.
-    def beside(row):
-        return rows[row]["y"] + rows[row]["height"] / 2
-
-    lead_x = res_right + 1.5
-    strip_x = lead_x + 2.6
-    plate_x = strip_x + 2.0
-    ceiling = rings["p"][1] + 0.3
-    leads, spans = [], []
-    for width, length, top_net, _, row in sorted(CAPS.values(), key=lambda cap: cap[4]):
-        y = beside(row)
-        top = min(ceiling, y + length / 2)
-        bottom = top - length
-        assert bottom + 1 < y < top - 1, f"the {top_net} lead misses its capacitor"
-        canvas.box("capm", plate_x, bottom, plate_x + width, top)
-        canvas.box("met4", plate_x, bottom, plate_x + width, top)
-        cut_array(canvas, "via3", plate_x + 0.5, bottom + 0.5, plate_x + width - 0.5, top - 0.5, 1.0)
-        canvas.box("met4", lead_x, y - 0.8, plate_x + 1.0, y + 0.8)
-        canvas.box("met3", lead_x, y - 0.8, lead_x + 1.6, y + 0.8)
-        cut_array(canvas, "via3", lead_x + 0.3, y - 0.5, lead_x + 1.3, y + 0.5, 0.5)
-        leads.append((top_net, y, lead_x))
-        spans += [bottom, top]
-        ceiling = bottom - 2.0
-
-    # One met3 sheet under both is their bottom plate, since a notch between two plates breaks met3.3c.
-    widest = max(cap[0] for cap in CAPS.values())
-    canvas.box("met3", plate_x - 0.5, min(spans) - 0.5, plate_x + widest + 0.5, max(spans) + 0.5)
-    canvas.box("met3", strip_x, min(spans) - 0.5, plate_x, max(spans) + 0.5)
-    leads.append((list(CAPS.values())[0][3], beside(BOTTOM_PLATE_ROW), strip_x))
-    for net, y, x in leads:
-        canvas.box("met2", x, y - 0.8, x + 1.6, y + 0.8)
-        cut_array(canvas, "via2", x + 0.3, y - 0.5, x + 1.3, y + 0.5, 0.45)
-        canvas.box("met2", trunk_x[net] - 0.2, y - 0.25, x + 0.8, y + 0.25)
-        via1(canvas, trunk_x[net], y)
-        tracks[net].append((y, trunk_x[net], trunk_x[net]))
+    draw_capacitors(canvas, rows, trunk_x, tracks, res_right)
 
     for net, x in trunk_x.items():
         ys = [y for y, _, _ in tracks[net]]
