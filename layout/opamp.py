@@ -39,11 +39,11 @@ DEVICES = {
 }
 
 # MIM capacitors: W, L, top plate, bottom plate, column (0 is left of the rings), and the rows beside which
-# the top and bottom plates' leads run. A bottom plate given as a capacitor's name shares that one's sheet.
+# the top and bottom plates' leads run. A capacitor's name in place of a row joins the bottom plate to its sheet.
 CAPS = {
-    "xcp":   (44.7, 44.7, "pbias_f", "vdd", 0, 1, 1),
+    "xcp":   (44.7, 44.7, "pbias_f", "vdd", 0, 0, 0),
     "xcpor": (38.7, 38.7, "por",     "vss", 0, 4, 4),
-    "xcq":   (50,   50,   "pg",      "n2",  1, 0, 1),
+    "xcq":   (50,   50,   "pg",      "n2",  1, 1, 1),
     "xcc2":  (50,   50,   "n2",      "out", 1, 4, 4),
     "xcc1":  (92.2, 92.2, "n1",      "out", 2, 2, "xcc2"),
 }
@@ -463,7 +463,7 @@ def main(gds="build/layout/opamp.gds", schematic="ip/opamp.spice"):
                 via1(canvas, x1, y)
             canvas.box("met2", x0 - 0.2, y - 0.15, x1 + 0.2, y + 0.15)
 
-    # bias filter resistors right of the trunks
+    # res_high_po resistors right of the trunks
     # Their feet hang below the rows, where each end's met2 runs to its trunk under every track.
     foot_y = rings["n"][0] - 2.0
     res_right, feet = draw_resistors(canvas, trunk_x[TRUNKS[-1]] + 1.5, foot_y)
