@@ -47,6 +47,8 @@ CAPS = {
     "xcc2":  (50,   50,   "n2",      "out", 1, 4, 4),
     "xcc1":  (92.2, 92.2, "n1",      "out", 2, 2, "xcc2"),
 }
+
+# xcc1's lead reaches its trunk between xcq and xcc2, level with this row's middle
 CORRIDOR_ROW = 2
 
 # res_high_po resistors, W, L and their two ends, each folded into a U of two legs, the first nearest the trunks
@@ -407,18 +409,18 @@ def draw_capacitors(canvas, rows, trunk_x, tracks, res_right):
         x0, y0, x1, y1 = plates[name]
         net, layer = (CAPS[name][2], "met4") if end == "top" else (CAPS[name][3], "met3")
         assert y0 + 1 < y < y1 - 1, f"the {net} lead misses {name}"
-        x = trunk_x[net] if net in trunk_x else RING_TAP / 2
-        inset = 1.0 if end == "top" else 0
+        landing = trunk_x.get(net, RING_TAP / 2)
+        overlap = 1.0 if end == "top" else 0
         if CAPS[name][4] == 0:
-            span = (x1 - inset, x + 0.3)
+            span = (x1 - overlap, landing + 0.3)
         else:
-            span = (x - 0.3, x0 + inset)
+            span = (landing - 0.3, x0 + overlap)
         for other, (u0, v0, u1, v1) in plates.items():
             if other != name and span[0] < u1 and u0 < span[1]:
                 assert not v0 - 1.5 < y < v1 + 1.5, f"the {net} lead crosses {other}"
         canvas.box(layer, span[0], y - LEAD_WIDTH / 2, span[1], y + LEAD_WIDTH / 2)
-        drop(canvas, x, y, layer)
-        tracks[net].append((y, x, x))
+        drop(canvas, landing, y, layer)
+        tracks[net].append((y, landing, landing))
 
 
 def main(gds="build/layout/opamp.gds", schematic="ip/opamp.spice"):
