@@ -46,10 +46,10 @@ xcp pbias_f vdd sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, MIM because a P
 
 * stage 3, class AB
 * xm10's gate follows n2 through xcq above 60 kHz and sits at the reference's level through xrq below it, so
-* the output sources its slew current on demand and rests at 38 uA. xrq returns to ibias, not to pbias_f,
+* the output sources its slew current on demand and rests at 42 uA. xrq returns to ibias, not to pbias_f,
 * because a slew leaves charge on pg that would otherwise reach the tail and the summing node.
 xm9 out n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm10 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=175 l=2 as=50.75 ad=50.75 ps=350.6 pd=350.6 $ 38 uA, gm3 for a gain margin over 7 dB
+xm10 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 as=58 ad=58 ps=400.6 pd=400.6 $ 42 uA, gm3 for the gain margin
 xrq1 ibias pq1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 400 kohm in two
 xrq2 pq1 pg vss sky130_fd_pr__res_high_po w=0.35 l=200
 xcq pg n2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, about three times xm10's gate
@@ -67,7 +67,7 @@ xsp ibias bypass pbias_f vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.
 xsq ibias bypass pg vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * Miller capacitors, bottom plates on out
-xcc1 n1 out sky130_fd_pr__cap_mim_m3_1 w=92.2 l=92.2 $ Cc1 17 pF, the second revision's GBW
+xcc1 n1 out sky130_fd_pr__cap_mim_m3_1 w=89.4 l=89.4 $ Cc1 16 pF, near the second revision's GBW
 xcc2 n2 out sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ Cc2 5 pF
 
 .ends

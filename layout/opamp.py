@@ -24,7 +24,7 @@ DEVICES = {
     "xm7":    ("plvt", 5,     4,   "n2",      "n2d",     "vdd"),
     "xm8":    ("n",    4.66,  4,   "n2",      "nbias_f", "vss"),
     "xm9":    ("nlvt", 20,    0.5, "out",     "n2",      "vss"),
-    "xm10":   ("plvt", 175,   2,   "out",     "pg",      "vdd"),
+    "xm10":   ("plvt", 200,   2,   "out",     "pg",      "vdd"),
     "xcf1":   ("n",    10,    12,  "vss",     "nbias_f", "vss"),
     "xcf2":   ("n",    10,    12,  "vss",     "nbias_f", "vss"),
     "xcf3":   ("n",    10,    12,  "vss",     "nbias_f", "vss"),
@@ -45,7 +45,7 @@ CAPS = {
     "xcpor": (38.7, 38.7, "por",     "vss", 0, 4, 4),
     "xcq":   (50,   50,   "pg",      "n2",  1, 1, 1),
     "xcc2":  (50,   50,   "n2",      "out", 1, 4, 4),
-    "xcc1":  (92.2, 92.2, "n1",      "out", 2, 2, "xcc2"),
+    "xcc1":  (89.4, 89.4, "n1",      "out", 2, 2, "xcc2"),
 }
 
 # xcc1's lead reaches its trunk between xcq and xcc2, level with this row's middle
