@@ -43,10 +43,10 @@ MIRROR_POLE_RATIO = 5.0
 # Miller capacitors for noise, which keeps the GBW. Stage 3 is class AB and slews on demand, so its rest
 # current only sets gm3, which the built gm2 and the gain margin ask for. Currents are those of ip/opamp.spice's
 # mirror ratios at the slowest corner, where the bias gives 0.70 of its 5 uA.
-CC1_BUILT = 17e-12
+CC1_BUILT = 16e-12
 CC2_BUILT = 5e-12
 BIAS_SLOW = 0.70
-CURRENTS_BUILT_TT = {"input pair": 38e-6, "stage 2": 30e-6, "stage 3": 36.5e-6}
+CURRENTS_BUILT_TT = {"input pair": 38e-6, "stage 2": 30e-6, "stage 3": 41.7e-6}
 
 # Search grid
 CC1_GRID = np.round(np.arange(CC1_MIN * 1e12, 6.0 + 1e-9, 0.1), 1) * 1e-12

@@ -355,7 +355,7 @@ Findings 30 and 32 concern the biquad, which is not built yet, and stay open wit
      - gm3 taken from the solver's stage 2 leaves the built loop with a gain margin near 1.6 dB, which the Bode
        phase margin does not show.
      - Near-unstable loop, unseen
-     - gm3 from the built gm2. At 24 uA of rest current the schematic gave 4.7 to 5.1 dB, so xm10 rests at 38 uA
+     - gm3 from the built gm2. At 24 uA of rest current the schematic gave 4.7 to 5.1 dB, so xm10 rests at 42 uA
        and stage 2 runs at 15 uA. The loop benches print the gain margin, with a second unity crossing read as no
        margin.
      - gain_margin and gain_margin_test_pin rows (at least 6 dB), loop_stability rows, ``tests/test_loop_margin.py``

@@ -186,12 +186,12 @@ def test_built_scaling_keeps_the_gbw(sizing):
     design, gbw, amplifier, stages, total, unity_crossover = sizing
     scaled, currents = size_opamp.built(amplifier, stages)
 
-    assert scaled.cc1 == pytest.approx(17e-12)
+    assert scaled.cc1 == pytest.approx(16e-12)
     assert scaled.cc2 == pytest.approx(5e-12)
-    assert scaled.gm1 / amplifier.gm1 == pytest.approx(17e-12 / amplifier.cc1)
+    assert scaled.gm1 / amplifier.gm1 == pytest.approx(16e-12 / amplifier.cc1)
     assert scaled.gbw == pytest.approx(amplifier.gbw, rel=1e-12)
     assert currents["input pair"] == pytest.approx(0.70 * 38e-6)
-    assert currents["stage 3"] == pytest.approx(0.70 * 36.5e-6)
+    assert currents["stage 3"] == pytest.approx(0.70 * 41.7e-6)
 
 
 def test_sizing_table_is_current():

@@ -82,14 +82,14 @@ The op-amp (`ip/opamp.spice`) is a three-stage nested-Miller amplifier with its 
 common-centroid PMOS pair over LVT NMOS mirror loads, a non-inverting second stage and a class-AB output stage.
 `design/size_opamp.py` solves the settling-time equations for the least current that settles 0.05% in 2 us,
 and writes `design/opamp_sizing.md`. The built op-amp keeps the solver's GBW and spends its current on noise
-and headroom. Stage 1 runs at 38 uA with Cc1 at 17 pF, its loads at about 1.26 um of width per uA (gm/ID near
+and headroom. Stage 1 runs at 38 uA with Cc1 at 16 pF, its loads at about 1.26 um of width per uA (gm/ID near
 8) so that they add little to the pair's noise, and the pair keeps its gate area at a shorter L, which holds
 the feedback factor at 0.61 and leaves the tail its headroom. Stage 2 runs at 15 uA with Cc2 at 5 pF. The
 pbias family (the reference diode, the tail and the output PMOS) runs at 0.21 uA per um of width at L 2, so
 every current source, xm5, the mirrors and the pair keep at least 50 mV over vdsat at 1.62 V (headroom row).
 
 The output PMOS has a quasi-floating gate. A 5 pF MIM capacitor drives it from n2 above about 60 kHz, and
-400 kOhm of res_high_po holds its mean at the reference diode's level, so the stage rests at 38 uA and sources
+400 kOhm of res_high_po holds its mean at the reference diode's level, so the stage rests at 42 uA and sources
 its slew current on demand. Its rest current sets gm3, and with it the damping of the pole pair, which the gain
 margin rows hold at 6 dB or more. The resistor returns to the reference diode rather than to the filtered bias
 line, because the charge that a slew leaves on the gate would otherwise reach the tail and the summing node. At

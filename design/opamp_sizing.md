@@ -46,19 +46,19 @@ Each branch takes the largest of its floors. The gm/ID floor is the current at g
 
 ## As built
 
-The pair and its loads have twice the solver's area for offset. For noise, stage 1 and stage 2 are then scaled with their Miller capacitors, by 5.67 and 5.00, which keeps the GBW. Stage 3 is class AB. It slews on demand, so the solver's slew floor no longer applies, and its rest current sets gm3, which follows the built gm2 for the pole pair's damping and a gain margin over 6 dB. gm2 is that of a Miller-scaled solver stage, while the built xm5 runs at gm/ID near 8 and gives more, and the built pole pair sits above the solver's. Currents are at the slowest corner, 0.7 of their tt values.
+The pair and its loads have twice the solver's area for offset. For noise, stage 1 and stage 2 are then scaled with their Miller capacitors, by 5.33 and 5.00, which keeps the GBW. Stage 3 is class AB. It slews on demand, so the solver's slew floor no longer applies, and its rest current sets gm3, which follows the built gm2 for the pole pair's damping and a gain margin over 6 dB. gm2 is that of a Miller-scaled solver stage, while the built xm5 runs at gm/ID near 8 and gives more, and the built pole pair sits above the solver's. Currents are at the slowest corner, 0.7 of their tt values.
 
 | Quantity | Solver | As built |
 |---|---|---|
-| Cc1 | 3.00 pF | 17.00 pF |
+| Cc1 | 3.00 pF | 16.00 pF |
 | Cc2 | 1.00 pF | 5.00 pF |
-| gm1 | 21.0 uS | 119.3 uS |
+| gm1 | 21.0 uS | 112.3 uS |
 | gm2 | 17.1 uS | 85.3 uS |
 | GBW | 1.117 MHz | 1.117 MHz |
 | input pair current | 9.02 uA | 26.60 uA |
 | stage 2 current | 3.90 uA | 21.00 uA |
-| stage 3 current | 30.23 uA | 25.55 uA |
-| total | 43.14 uA | 73.15 uA |
+| stage 3 current | 30.23 uA | 29.19 uA |
+| total | 43.14 uA | 76.79 uA |
 
 ## Assumptions
 

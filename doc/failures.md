@@ -290,7 +290,8 @@ holds the least at 50 mV. On that op-amp it read -20.3 mV at fs_hot extracted (c
 revision runs the pbias family at 0.21 uA per um (xmtail W 182.4 at L 2) and the pair at W 20 L 6 for the same
 gate area. With the pair first at W 17 L 7 the tail kept 54 mV at sf 85 C 1.62 V but only 28 mV at ff 85 C
 1.62 V with low R and C, where the bias runs fastest. W 20 L 6 gives 76 mV there and 54 to 315 mV over the
-CI corners (schematic, commit 8489839). The shorter pair raised the GBW by 20%, so Cc1 went from 14.5 to 17 pF.
+CI corners (schematic, commit 8489839). The shorter pair raised the GBW by 20%, so Cc1 went from 14.5 to 17 pF,
+and later to 16 pF (below).
 
 ## Class-AB gate returning to the filtered bias line
 
@@ -307,8 +308,15 @@ At the planned 24 uA of rest current (xm10 W 115.2) the loop bench's gain margin
 schematic, with a phase margin of 72 degrees. The built gm2 (xm5, 180 uS at tt) is well above the second
 revision's, and the pole pair's damping follows gm3 - gm2. A wider xm9 or a larger coupling capacitor gained
 under 0.5 dB, a larger Cc2 about as much, and the margin followed xm10's share of gm3. Stage 2 went down to
-15 uA (xm5 W 19) and xm10 up to 38 uA (W 175), with Cc2 at 5 pF. The least gain margin is now 7.2 dB at ff_cold
+15 uA (xm5 W 19) and xm10 up to 38 uA (W 175), with Cc2 at 5 pF. The least gain margin was then 7.2 dB at ff_cold
 and the least phase margin 63.7 degrees at sf 85 C 1.62 V (schematic, commit 8489839).
+
+Extracted, that op-amp settled in 2.13 us at ss_hot and 2.27 us in the worst of the 40 mismatch runs, over the
+2.2 us budget, because the extraction adds about 2.7 pF of wiring, much of it beside the MIM plates. Cc1 at 16 pF
+brought the worst mismatch run to 2.10 us but the gain margin to 6.7 dB at ff_cold, so xm10 went to W 200 (42 uA
+at rest). Extracted, the least gain margin is 7.4 dB (ff_cold), the least phase margin 62.2 degrees (fs_hot),
+settling 1.99 us at ss_hot and 2.08 us in the worst mismatch run, and the power 213.7 uW at tt (the tree of
+commit 2c7600c).
 
 ## Op-amp start-up with the class-AB gate
 
