@@ -247,6 +247,34 @@ a tenth. Reaching 120 uVrms needs the op-amp's noise power cut by about 2.6, whi
 in all, over the 220 uW row. The design keeps the third attempt, which holds every other row, and the row stays
 listed in `signoff/pending` with its figures.
 
+## Output noise: the fourth attempt
+
+The third revision of the op-amp spends the current that a class-AB stage 3 frees on stages 1 and 2 at about
+the same GBW, and runs stage 1's loads at a lower gm/ID. The figures are `make noise-split` at tt and fs_hot on
+the extracted core (commit c808848), against the CI run of bc77510 for the second revision.
+
+| Op-amp | Output noise, tt and fs_hot | Held | Phase 1 at vg | Power at tt |
+|---|---|---|---|---|
+| second revision, CI run of bc77510 | 183.4, 198.2 uVrms | | | 194.0 uW |
+| third revision | 131.8, 146.2 uVrms | 114.6, 127.5 | 57.4, 63.1 | 213.7 uW |
+
+Shares of the held noise power, at tt and then fs_hot:
+
+| Op-amp | Bias block | Stage 2 | Stage 1 loads | Stage 1 pair | Stage 3 | Flicker |
+|---|---|---|---|---|---|---|
+| second revision | 7.5, 3.9% | 38.0, 38.6% | 39.1, 42.0% | 8.9, 9.2% | | 7.7, 6.9% |
+| third revision | 7.8, 6.3% | 48.0, 47.5% | 23.9, 25.3% | 9.3, 9.2% | 6.7, 7.1% | 12.3, 13.2% |
+
+The loads' share fell from about 40% to 24%, as their gm/ID went from above 10 to near 8. Stage 2 now holds
+about half, xm8 and xm5 a fifth each. The stage-2 current had to stay at 15 uA, because gm2 sets how much gm3
+the pole pair's damping needs, and gm3 costs rest current in stage 3 (the gain margin entry above). The row
+still misses. At tt the op-amp's share of the output's noise power is 131.8² − 49.4² = 14,940 uV², and 120 uVrms
+leaves it 11,960 uV², a cut of 20%. At fs_hot it is 146.2² − 53.9² = 18,470 uV² against 11,490, a cut of 38%.
+Stages 1 and 2 make about 82% of the held power, and their noise power falls as one over their current at a fixed
+GBW and pole pair, so fs_hot asks for about 1.9 times their 68 uA, or about 60 uA more. With the stage-3 rest
+current that gm3 then needs, that is about 330 uW at tt against the 220 uW row. The row stays in
+`signoff/pending` with these figures after four recorded attempts.
+
 ## Model's falling slew read on the rising step
 
 With the larger stage 1 and Cc1, the model bench's unity-gain step overshoots 1.10 V on its rising edge at
