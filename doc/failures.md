@@ -147,7 +147,9 @@ follow the corners with fast PMOS and a hot die. These attempts did not move it:
 two in series, with no junction area, and S8 at L 0.5 um at ff 85 C 1.62 V (-0.64 to -0.69 mV), and S2 and S5b at
 L 0.15 and 0.5 um at sf 85 C 1.62 V (-0.87 and -0.85 mV). Their channel charge moved both end errors alike. A slower S3 (L 3 um) gave -0.53 mV at ff 85 C 1.62 V and
 costs 0.13 us of settling. With S2 and S5b taken out the error fell to -0.25 mV, but the network needs them.
-The case stays listed in `signoff/pending` with these figures.
+The case stays listed in `signoff/pending` with these figures. The resized op-amp read -0.62 to -0.66 mV
+there (commit ab9933a), and the third revision reads -0.73, -0.86 and -0.85 mV (commit 3e6fa79), with -0.18 mV at
+worst over the CI corners. Its class-AB gate keeps a little of each step's charge for a few microseconds.
 
 ## Clock generator leaking at fast hot corners
 
