@@ -149,7 +149,7 @@ L 0.15 and 0.5 um at sf 85 C 1.62 V (-0.87 and -0.85 mV). Their channel charge m
 costs 0.13 us of settling. With S2 and S5b taken out the error fell to -0.25 mV, but the network needs them.
 The case stays listed in `signoff/pending` with these figures. The resized op-amp read -0.62 to -0.66 mV
 there (commit ab9933a), and the third revision reads -0.73, -0.86 and -0.85 mV (commit 3e6fa79), with -0.18 mV at
-worst over the CI corners. Its class-AB gate keeps a little of each step's charge for a few microseconds.
+worst over the CI corners (extracted, tree of commit 2c7600c). The cause of the larger figure was not studied.
 
 ## Clock generator leaking at fast hot corners
 
