@@ -218,6 +218,12 @@ def render():
         "more, and the built pole pair sits above the solver's. Currents are at the slowest "
         f"corner, {BIAS_SLOW:g} of their tt values.",
         "",
+        "In the CI run of commit 359ee5c, against that of bc77510 for the second revision, the extracted op-amp "
+        "settles in 1.985 us at worst (1.978 before) and 2.082 us over the 40 mismatch runs (2.075), its least phase "
+        "margin is 62.2 degrees (66.1) and its least gain margin 7.4 dB, its offset's mean and three sigma 2.98 mV "
+        "(4.08), the filter's power 213.7 uW at tt (194.0) and its noise estimate 109.2 to 146.2 uVrms (148.8 to "
+        "198.2).",
+        "",
         "| Quantity | Solver | As built |",
         "|---|---|---|",
         f"| Cc1 | {amplifier.cc1 * 1e12:.2f} pF | {scaled.cc1 * 1e12:.2f} pF |",

@@ -84,7 +84,8 @@ common-centroid PMOS pair over LVT NMOS mirror loads, a non-inverting second sta
 and writes `design/opamp_sizing.md`. The built op-amp keeps the solver's GBW and spends its current on noise
 and headroom. Stage 1 runs at 38 uA with Cc1 at 16 pF, its loads at about 1.26 um of width per uA (gm/ID near
 8) so that they add little to the pair's noise, and the pair keeps its gate area at a shorter L, which holds
-the feedback factor at 0.61 and leaves the tail its headroom. Stage 2 runs at 15 uA with Cc2 at 5 pF. The
+the feedback factor in phase 2 at 0.607 at tt (0.597 to 0.616 over the CI corners, model bench in the CI run
+of 359ee5c) and leaves the tail its headroom. Stage 2 runs at 15 uA with Cc2 at 5 pF. The
 pbias family (the reference diode, the tail and the output PMOS) runs at 0.21 uA per um of width at L 2, so
 every current source, xm5, the mirrors and the pair keep at least 50 mV over vdsat at 1.62 V (headroom row).
 
@@ -119,9 +120,11 @@ which Cv samples), and `benches/noise_total.py` adds the kT/C of C1 and C3 sampl
 an estimate, because ngspice has no periodic noise analysis. The same deck checks that the kit's res_high_po
 makes thermal noise, since a noiseless resistor model would go unseen. `make noise-split CORNER=tt` runs the same two
 analyses with ngspice's per-device summary and prints each block's, section's and device's share of the held
-and phase-1 noise (`benches/noise_split.sp` and `benches/noise_split.py`). Stage 1's loads and stage 2 make
-about 40% each of the held noise, and the attempts that brought the estimate from 417.5 uVrms at tt (CI run of
-546ba38) to 183.4 uVrms (CI run of bc77510) are in `doc/failures.md`.
+and phase-1 noise (`benches/noise_split.sp` and `benches/noise_split.py`). Stage 2 makes about half of the
+held noise and stage 1's loads a quarter. The four attempts that brought the estimate from 417.5 uVrms at tt (CI
+run of 546ba38) to 183.4 uVrms (CI run of bc77510) and then to 131.8 uVrms (`make noise-split` at commit c808848)
+are in `doc/failures.md`. The phase-1 analysis runs to 100 GHz, because the tail's noise reaches vg through the
+pair's gate and its density falls slowly above 1 GHz.
 
 The controller's self-checking Icarus bench and its reset test are in `benches/logic/`, run by
 `benches/logic.sh`. `flow/run_flow.sh` takes the same SystemVerilog through the stock OpenROAD-flow-scripts
@@ -134,50 +137,56 @@ window is 0.13 to 0.29 ns (`signoff sim benches/crossings.toml retime_hold` at c
 ## Results
 
 The table below is `build/signoff/sc_filter/spec/table.md` from the CI run (`.ci/run` on a clean clone with an
-empty HOME, 977 s) of commit bc77510, with its Status column reworded to say
-what was simulated. Every bench of the filter simulates the C-only extraction of the drawn op-amp core, and the
-other blocks as schematics with estimated wire loads. Signoff's own status reads "on the schematic" for all of
-them, because the configuration mixes the two. The clock generator's rows involve no op-amp, the controller's rows
-come from Icarus and the stock flow, and the model's rows compare the model with the extracted op-amp at the same
-corner. The op-amp alone is signed off in `signoff/opamp.toml`, with zero DRC errors in KLayout and Magic, an LVS
-match and an extracted phase margin of 66.1 degrees at worst (fs_hot). Both configurations ended SIGNOFF PASS in
-that run, and all six fault entries were caught. They plant five faults: three in the op-amp's circuit (the
-starved stage 3, which moves the model's slew rate, is judged on both the settling and the model rows), one in
-its layout and one in the controller. The core takes 15,184 um² and its extraction adds 1,213 fF of wiring
-capacitance (`doc/opamp_layout.png`, drawn by `layout/opamp.py`). The noise estimate is a stretch row and stays
-listed in `signoff/pending` with its figures. `doc/datasheet.md` gives the same results for users.
+empty HOME, 1,295 s) of commit 359ee5c, with its Status column reworded to say what was simulated. Every bench of
+the filter simulates the C-only extraction of the drawn op-amp core, and the other blocks as schematics with
+estimated wire loads. Signoff's own status reads "on the schematic" for all of them, because the configuration
+mixes the two. The clock generator's rows involve no op-amp, the controller's rows come from Icarus and the stock
+flow, and the model's rows compare the model with the extracted op-amp at the same corner. The op-amp alone is
+signed off in `signoff/opamp.toml`, with zero DRC errors in KLayout and Magic, an LVS match and an extracted phase
+margin of 62.2 degrees at worst (fs_hot). Both configurations ended SIGNOFF PASS in that run, and all eight fault
+entries were caught. They plant six faults: four in the op-amp's circuit, one in its layout and one in the
+controller. Two of the circuit faults are judged on both the settling and the model rows. A starved class-AB
+stage 3 (xm10 at a third of its width) moves the model's falling slew rate, and a class-AB gate resistor returned
+to the filtered bias line leaves a slow tail that the model does not see. The core takes 32,863 um² and its
+extraction adds 2,625 fF of wiring capacitance (`doc/opamp_layout.png`, drawn by `layout/opamp.py`). The noise
+estimate is a stretch row and stays listed in `signoff/pending` with its figures. `doc/datasheet.md` gives the
+same results for users.
 
-Against the CI run of commit 546ba38, before the op-amp was resized for noise, the output noise fell from 344.7
-to 448.9 uVrms over the corners to 148.8 to 198.2 uVrms, and the power rose from 125.0 to 194.0 uW. The worst
-settling moved from 1.985 to 1.978 us, and over the 40 mismatch runs from 2.083 to 2.075 us. The buffer row now
-has the SAR converting, the hold walk has its case with the SAR near the held level, and the output's DC level is
-judged over the mismatch runs as well.
+Against the CI run of commit bc77510, before the op-amp's third revision, the output noise fell from 148.8 to
+198.2 uVrms over the corners to 109.2 to 146.2 uVrms, and the power rose from 194.0 to 213.7 uW. The worst
+settling moved from 1.978 to 1.985 us, and over the 40 mismatch runs from 2.075 to 2.082 us. The least phase
+margin fell from 66.1 to 62.2 degrees (65.8 to 61.8 with the test pin), and the least gain margin, printed for
+the first time, is 7.4 dB (7.5 dB with the test pin), both at ff_cold. The offset's mean and three sigma went
+from 4.08 to 2.98 mV at worst, the output's DC error on the nominal die from 1.25 to 1.56 mV to 0.51 to 0.84 mV,
+and over the mismatch runs from −4.65 to +7.66 mV to −5.06 to +6.31 mV. The op-amp's start-up reaches its 1%
+window 12.7 to 16.3 us after the ramp starts (12.7 to 16.6 us before), and every current source, xm5, the
+mirrors and the pair keep at least 119.5 mV over vdsat at the CI corners (the tail had −20.3 mV at fs_hot before).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 0.05% settling of a 0.65 V to 1.15 V output step into 10 pF, integrate-phase feedback | at most 2.5 | 1.9778 | us | ss_hot | 1.0318 | 1.9778 | met, op-amp extracted |
-| 0.05% settling, every one of 40 fixed-seed mismatch runs | at most 2.5 | 2.0753 | us | ss_hot sample 5 | 1.9109 | 2.0753 | met, op-amp extracted |
-| open-loop DC gain | at least 80 | 113.12 | dB | fs_hot | 113.12 | 119.7 | met, op-amp extracted |
-| phase margin in unity gain with 10 pF | at least 55 | 66.061 | deg | fs_hot | 66.061 | 70.436 | met, op-amp extracted |
-| phase margin in unity gain with 10 pF and the test-pin network attached | at least 55 | 65.769 | deg | fs_hot | 65.769 | 70.18 | met, op-amp extracted |
-| untrimmed input offset, mean magnitude plus three sigma of 40 runs | at least -10, at most 10 | 4.0761 | mV | ss_hot, 3sigma of 40 samples | -2.925 | 4.0761 | met, op-amp extracted |
-| bias start-up after a 10 us supply ramp | at most 20 | 10.61 | us | ss_cold | 10.348 | 10.61 | met, op-amp extracted |
-| corner frequency from a tone's gain | at least 9.6, at most 10.4 | 9.9575 | kHz | tt | 9.9575 | 9.9575 | met, op-amp extracted |
-| gain of a 1 kHz, 0.5 Vpp tone over two periods against the ideal filter | at least -1, at most 1 | 0.011063 | % | ff_cold | 0.002529 | 0.011063 | met, op-amp extracted |
-| settled test-pin voltage against the output node in buffer mode | at least -1, at most 1 | -0.255 | mV | ff_cold | -0.255 | 0.002 | met, op-amp extracted |
-| supply power while filtering | at most 220 | 194.02 | uW | tt | 194.02 | 194.02 | met, op-amp extracted |
+| 0.05% settling of a 0.65 V to 1.15 V output step into 10 pF, integrate-phase feedback | at most 2.5 | 1.985 | us | ss_hot | 1.1292 | 1.985 | met, op-amp extracted |
+| 0.05% settling, every one of 40 fixed-seed mismatch runs | at most 2.5 | 2.0823 | us | ss_hot sample 26 | 1.9006 | 2.0823 | met, op-amp extracted |
+| open-loop DC gain | at least 80 | 114.72 | dB | fs_hot | 114.72 | 120.07 | met, op-amp extracted |
+| phase margin in unity gain with 10 pF | at least 55 | 62.18 | deg | fs_hot | 62.18 | 67.189 | met, op-amp extracted |
+| phase margin in unity gain with 10 pF and the test-pin network attached | at least 55 | 61.807 | deg | fs_hot | 61.807 | 66.861 | met, op-amp extracted |
+| untrimmed input offset, mean magnitude plus three sigma of 40 runs | at least -10, at most 10 | 2.9822 | mV | ss_hot, 3sigma of 40 samples | -2.2952 | 2.9822 | met, op-amp extracted |
+| bias start-up after a 10 us supply ramp | at most 20 | 10.55 | us | ss_cold | 10.33 | 10.55 | met, op-amp extracted |
+| corner frequency from a tone's gain | at least 9.6, at most 10.4 | 9.9577 | kHz | tt | 9.9577 | 9.9577 | met, op-amp extracted |
+| gain of a 1 kHz, 0.5 Vpp tone over two periods against the ideal filter | at least -1, at most 1 | 0.010945 | % | ff_cold | 0.0044653 | 0.010945 | met, op-amp extracted |
+| settled test-pin voltage against the output node in buffer mode | at least -1, at most 1 | -0.261 | mV | ff_cold | -0.261 | -0.163 | met, op-amp extracted |
+| supply power while filtering | at most 220 | 213.71 | uW | tt | 213.71 | 213.71 | met, op-amp extracted |
 | checks failed while the whole filter is loaded serially with each of its four modes | at most 0 | 0 |  | tt | 0 | 0 | met, op-amp extracted |
-| model's settling time against the transistors' at the same corner | at least -15, at most 15 | 6.3627 | % | ff_cold | -4.9955 | 6.3627 | met, op-amp extracted |
-| THD of 0.6 Vpp at 1 kHz over 4096 samples, from the model | at most -66 | -85.43 | dBc | ss_cold | -97.058 | -85.43 | met, op-amp extracted (stretch) |
-| integrated output noise, estimated from .noise plus kT/C | at most 120 | 198.2 | uV | fs_hot | 148.83 | 198.2 | missed, op-amp extracted (stretch) |
+| model's settling time against the transistors' at the same corner | at least -15, at most 15 | -10.596 | % | fs_hot | -10.596 | -3.4567 | met, op-amp extracted |
+| THD of 0.6 Vpp at 1 kHz over 4096 samples, from the model | at most -66 | -85.616 | dBc | ss_cold | -96.782 | -85.616 | met, op-amp extracted (stretch) |
+| integrated output noise, estimated from .noise plus kT/C | at most 120 | 146.23 | uV | fs_hot | 109.22 | 146.23 | missed, op-amp extracted (stretch) |
 | failed checks of the controller's self-checking bench in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
 | controller outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
 | routing, DRC and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met, stock flow |
 | worst setup slack over the slow and fast corners | at least 0 | 4999.4 | ns | tt | 4999.4 | 4999.4 | met, stock flow |
 | worst hold slack over the slow and fast corners | at least 0 | 0.166 | ns | tt | 0.166 | 0.166 | met, stock flow |
-| change of the held output when the SAR reconnects its 10 pF in phase 1 from the far end of the output range | at most 1 | 0.003 | mV | ss_hot | 0.0002 | 0.003 | met, op-amp extracted |
-| peak-to-peak output 6 us after a 10 mV unity-gain step with 10 pF, which an oscillating inner loop fails | at most 1 | 0.00011865 | mV | ss_hot | 1.4812e-05 | 0.00011865 | met, op-amp extracted |
-| the same step with the test-pin network attached | at most 1 | 0.00011879 | mV | ss_hot | 1.3569e-05 | 0.00011879 | met, op-amp extracted |
+| change of the held output when the SAR reconnects its 10 pF in phase 1 from the far end of the output range | at most 1 | 0.007 | mV | ff_cold | 0.003 | 0.007 | met, op-amp extracted |
+| peak-to-peak output 6 us after a 10 mV unity-gain step with 10 pF, which an oscillating inner loop fails | at most 1 | 0.00031036 | mV | ss_hot | 0.00013428 | 0.00031036 | met, op-amp extracted |
+| the same step with the test-pin network attached | at most 1 | 0.00032984 | mV | ss_hot | 0.00010343 | 0.00032984 | met, op-amp extracted |
 | least lead of an early phase over its late phase, over every edge | at least 5 | 7.3293 | ns | ff_cold | 7.3293 | 25.719 | met on the schematic |
 | least non-overlap between the two phase families, over every edge | at least 5 | 7.6718 | ns | ff_cold | 7.6718 | 29.678 | met on the schematic |
 | highest phase-2 level while hold is set, from the edge that enters hold to the half period after its release | at most 0.2 | 0.010534 | V | ss_cold | 0.0010223 | 0.010534 | met on the schematic |
@@ -185,23 +194,27 @@ judged over the mismatch runs as well.
 | largest non-overlap between the two phase families | at most 100 | 32.887 | ns | ss_cold | 8.3827 | 32.887 | met on the schematic |
 | highest level on an input-select line that must stay off while the references swap | at most 0.2 | 0.011304 | V | ff_cold | 0.0074573 | 0.011304 | met on the schematic |
 | shortest phase-2 pulse, which the settling budget needs whole | at least 4500 | 4935.7 | ns | ss_hot | 4935.7 | 4982.3 | met on the schematic |
-| first sample after buffer and hold modes, against charge balance on the held output | at least -5, at most 5 | 0.57702 | mV | ff_cold | 0.038409 | 0.57702 | met, op-amp extracted |
+| first sample after buffer and hold modes, against charge balance on the held output | at least -5, at most 5 | 0.86422 | mV | ff_cold | 0.33789 | 0.86422 | met, op-amp extracted |
 | checks failed while the whole filter is loaded serially with each of its four modes, at every corner | at most 0 | 0 |  | tt | 0 | 0 | met, op-amp extracted |
 | clock generator's average supply current over three periods of normal operation, which off-state leakage would raise | at most 1 | 0.24832 | uA | fs_hot | 0.1028 | 0.24832 | met on the schematic |
-| largest walk of the held output over 40 periods in hold and in buffer mode, with the SAR reconnecting every period from the far end of the output range or from the held level | at most 1 | 0.572 | mV | ss_cold | 0.117 | 0.572 | met, op-amp extracted |
-| THD of the transistor filter's samples of a 1 kHz, 0.5 Vpp tone over two periods | at most -66 | -84.269 | dBc | ss_cold | -95.659 | -84.269 | met, op-amp extracted |
-| DC level of the tone's samples against the input's 0.9 V | at least -5, at most 5 | 1.5476 | mV | ss_cold | 1.254 | 1.5476 | met, op-amp extracted |
-| settled output against a 0.9 V DC input | at least -20, at most 20 | 1.5565 | mV | ss_cold | 1.2505 | 1.5565 | met, op-amp extracted |
-| settled output against a 0.9 V DC input, mean plus and minus three sigma of 40 runs | at least -20, at most 20 | 7.663 | mV | ss_hot, 3sigma of 40 samples | -4.6515 | 7.663 | met, op-amp extracted |
-| end error of the rising step against charge balance, less that of the falling step | at least -0.25, at most 0.25 | -0.12457 | mV | fs_hot | -0.12457 | 0.010946 | met, op-amp extracted |
+| largest walk of the held output over 40 periods in hold and in buffer mode, with the SAR reconnecting every period from the far end of the output range or from the held level | at most 1 | 0.224 | mV | ss_hot | 0.07 | 0.224 | met, op-amp extracted |
+| THD of the transistor filter's samples of a 1 kHz, 0.5 Vpp tone over two periods | at most -66 | -83.453 | dBc | ss_cold | -95.01 | -83.453 | met, op-amp extracted |
+| DC level of the tone's samples against the input's 0.9 V | at least -5, at most 5 | 0.83833 | mV | ff_cold | 0.52225 | 0.83833 | met, op-amp extracted |
+| settled output against a 0.9 V DC input | at least -20, at most 20 | 0.82878 | mV | ff_cold | 0.50725 | 0.82878 | met, op-amp extracted |
+| settled output against a 0.9 V DC input, mean plus and minus three sigma of 40 runs | at least -20, at most 20 | 6.3068 | mV | ss_hot, 3sigma of 40 samples | -5.0588 | 6.3068 | met, op-amp extracted |
+| end error of the rising step against charge balance, less that of the falling step | at least -0.25, at most 0.25 | -0.16111 | mV | ss_hot | -0.16111 | -0.021655 | met, op-amp extracted |
 | thermal noise density of a lone res_high_po against sqrt(4kTR), which a noiseless resistor model fails | at least 0.8, at most 1.25 | 1 |  | tt | 1 | 1 | met, kit resistor alone |
 | latest hold-line change after a rising clk edge that the clock generator still takes at that edge, on a 100 ps vernier, which the controller's minimum output delay of 0.5 ns must clear | at most 0.4 | 0.295 | ns | ss_cold | 0.1223 | 0.295 | met on the schematic |
-| op-amp supply current within 1% of its final value after a 10 us supply ramp, which a slow filter on a bias line would delay | at most 20 | 16.602 | us | ss_cold | 12.708 | 16.602 | met, op-amp extracted |
+| op-amp supply current within 1% of its final value after a 10 us supply ramp, which a slow filter on a bias line would delay | at most 20 | 16.324 | us | ss_hot | 12.733 | 16.324 | met, op-amp extracted |
+| least drain-source voltage over vdsat of the op-amp's current sources, stage 2's input, mirrors and pair, with out at 0.65 V and at 1.15 V | at least 50 | 119.5 | mV | ss_cold | 119.5 | 356 | met, op-amp extracted |
+| gain margin in unity gain with 10 pF, over the output range | at least 6 | 7.3705 | dB | ff_cold | 7.3705 | 8.6268 | met, op-amp extracted |
+| the same gain margin with the test-pin network attached | at least 6 | 7.5156 | dB | ff_cold | 7.5156 | 8.7552 | met, op-amp extracted |
 
-`make crossings` ran each block's shortest bench, and the hold walk, at seven crossings of the ranges at commit
-ab9933a (`doc/crossings.md`). Every row holds there except the step-dependent end error, which reaches -0.62 to
--0.66 mV at 85 C and 1.62 V with fast PMOS (ff and sf), and stays listed in `signoff/pending`. The largest hold
-walk there is 0.65 mV at sf 85 C 1.62 V, with the SAR reconnecting from the held level.
+`make crossings` ran each block's shortest bench, the hold walk and the headroom bench at seven crossings of the
+ranges at commit 3e6fa79 (`doc/crossings.md`). Every row holds there except the step-dependent end error, which
+reaches -0.73 to -0.86 mV at 85 C and 1.62 V with fast PMOS (ff and sf), and stays listed in `signoff/pending`.
+The least headroom there is 78 mV (ss 85 C 1.62 V with low R and C), the least gain margin 7.4 dB (ff 85 C
+1.62 V), and the largest hold walk 0.63 mV at sf 85 C 1.62 V.
 
 ## Use
 

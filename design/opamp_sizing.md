@@ -48,6 +48,8 @@ Each branch takes the largest of its floors. The gm/ID floor is the current at g
 
 The pair and its loads have twice the solver's area for offset. For noise, stage 1 and stage 2 are then scaled with their Miller capacitors, by 5.33 and 5.00, which keeps the GBW. Stage 3 is class AB. It slews on demand, so the solver's slew floor no longer applies, and its rest current sets gm3, which follows the built gm2 for the pole pair's damping and a gain margin over 6 dB. gm2 is that of a Miller-scaled solver stage, while the built xm5 runs at gm/ID near 8 and gives more, and the built pole pair sits above the solver's. Currents are at the slowest corner, 0.7 of their tt values.
 
+In the CI run of commit 359ee5c, against that of bc77510 for the second revision, the extracted op-amp settles in 1.985 us at worst (1.978 before) and 2.082 us over the 40 mismatch runs (2.075), its least phase margin is 62.2 degrees (66.1) and its least gain margin 7.4 dB, its offset's mean and three sigma 2.98 mV (4.08), the filter's power 213.7 uW at tt (194.0) and its noise estimate 109.2 to 146.2 uVrms (148.8 to 198.2).
+
 | Quantity | Solver | As built |
 |---|---|---|
 | Cc1 | 3.00 pF | 16.00 pF |

@@ -73,41 +73,44 @@ sampling vin in hold and buffer modes, so the first sample after test_en falls i
 held value.
 
 A held output is kept by C2 alone. At 85 C it moves by up to 1.29 mV/ms (ff, 1.62 V), so a hold stays within
-1 mV for 0.78 ms (`make droop` at commit 04f3395, before the op-amp was resized for noise). In the same modes
-the SAR may keep converting, and 40 such periods move the held output by at most 0.57 mV over the CI corners and
-0.65 mV at sf 85 C 1.62 V, with the SAR reconnecting from either end of the range or from the held level.
+1 mV for 0.78 ms (`make droop` at commit 04f3395, on the op-amp's first revision, and not run again). In the same
+modes the SAR may keep converting, and 40 such periods move the held output by at most 0.22 mV over the CI corners
+and 0.63 mV at the crossings (`doc/crossings.md`), with the SAR reconnecting from either end of the range or from the held level.
 
 ## Electrical characteristics
 
 Over the five CI corners: typical (tt, 1.8 V, 27 C), ss at 1.62 V and 85 C and at 1.62 V and −40 C (both with
 high R and C), ff at 1.98 V and −40 C (low R and C), and fs at 1.62 V and 85 C. The op-amp core is simulated
 from its extracted layout and the other blocks from their schematics with estimated wire loads. The SAR's
-10 pF is on out and the tester's 100 pF on the test pin. Figures are from the CI run of commit bc77510, and the table was printed from its
+10 pF is on out and the tester's 100 pF on the test pin. Figures are from the CI run of commit 359ee5c, and the table was printed from its
 `spec/values.csv` by `doc/plot_datasheet.py --table`. Typical is tt.
 
 | Parameter | Conditions | Least | Typical | Greatest | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Settling to 0.05%, 0.5 V step | 10 pF, integrate phase | 1.032 | 1.423 | 1.978 | us | at most 2.5 |
-| Settling, 40 mismatch runs | ss_hot | 1.911 |  | 2.075 | us | at most 2.5 |
-| Open-loop DC gain | out 0.65 V to 1.15 V, least | 113.1 | 117.7 | 119.7 | dB | at least 80 |
-| Phase margin | unity gain, 10 pF | 66.06 | 67.49 | 70.44 | deg | at least 55 |
-| Phase margin with the test pin | unity gain, 10 pF, 100 pF pin | 65.77 | 67.21 | 70.18 | deg | at least 55 |
-| Input offset, mean and 3 sigma | ss_hot, 40 runs | -2.925 |  | 4.076 | mV | -10 to 10 |
-| Bias start-up | 10 us supply ramp | 10.35 | 10.47 | 10.61 | us | at most 20 |
-| Op-amp start-up, supply current within 1% | 10 us supply ramp | 12.71 | 14.16 | 16.6 | us | at most 20 |
+| Settling to 0.05%, 0.5 V step | 10 pF, integrate phase | 1.129 | 1.495 | 1.985 | us | at most 2.5 |
+| Settling, 40 mismatch runs | ss_hot | 1.901 |  | 2.082 | us | at most 2.5 |
+| Open-loop DC gain | out 0.65 V to 1.15 V, least | 114.7 | 117.9 | 120.1 | dB | at least 80 |
+| Phase margin | unity gain, 10 pF | 62.18 | 63.83 | 67.19 | deg | at least 55 |
+| Phase margin with the test pin | unity gain, 10 pF, 100 pF pin | 61.81 | 63.47 | 66.86 | deg | at least 55 |
+| Gain margin | unity gain, 10 pF | 7.37 | 8.044 | 8.627 | dB | at least 6 |
+| Gain margin with the test pin | unity gain, 10 pF, 100 pF pin | 7.516 | 8.179 | 8.755 | dB | at least 6 |
+| Op-amp headroom over vdsat, least | out 0.65 V and 1.15 V | 119.5 | 247.8 | 356 | mV | at least 50 |
+| Input offset, mean and 3 sigma | ss_hot, 40 runs | -2.295 |  | 2.982 | mV | -10 to 10 |
+| Bias start-up | 10 us supply ramp | 10.33 | 10.49 | 10.55 | us | at most 20 |
+| Op-amp start-up, supply current within 1% | 10 us supply ramp | 12.73 | 14.21 | 16.32 | us | at most 20 |
 | Corner frequency | from the 10 kHz tone's gain | 9.958 | 9.958 | 9.958 | kHz | 9.6 to 10.4 |
-| 1 kHz gain against ideal | 0.5 Vpp | 0.002529 | 0.008036 | 0.01106 | % | -1 to 1 |
-| THD of the 1 kHz tone | 0.5 Vpp, 200 samples | -95.66 | -92.23 | -84.27 | dBc | at most -66 |
-| Output DC level against input | 0.9 V input | 1.254 | 1.346 | 1.548 | mV | -5 to 5 |
-| Output DC level, mean and 3 sigma | ss_hot, 40 runs, 0.9 V input | -4.652 |  | 7.663 | mV | -20 to 20 |
-| Test pin against out | buffer mode, 100 pF, SAR converting | -0.255 | -0.222 | 0.002 | mV | -1 to 1 |
-| Held output walk | 40 periods, SAR back from either end | 0.117 | 0.134 | 0.572 | mV | at most 1 |
-| SAR reconnection kick | from the far end of the range | 0.0002 | 0.0003 | 0.003 | mV | at most 1 |
-| Supply power | filtering | 194 | 194 | 194 | uW | at most 220 |
+| 1 kHz gain against ideal | 0.5 Vpp | 0.004465 | 0.008878 | 0.01094 | % | -1 to 1 |
+| THD of the 1 kHz tone | 0.5 Vpp, 200 samples | -95.01 | -91.22 | -83.45 | dBc | at most -66 |
+| Output DC level against input | 0.9 V input | 0.5223 | 0.679 | 0.8383 | mV | -5 to 5 |
+| Output DC level, mean and 3 sigma | ss_hot, 40 runs, 0.9 V input | -5.059 |  | 6.307 | mV | -20 to 20 |
+| Test pin against out | buffer mode, 100 pF, SAR converting | -0.261 | -0.237 | -0.163 | mV | -1 to 1 |
+| Held output walk | 40 periods, SAR back from either end | 0.07 | 0.174 | 0.224 | mV | at most 1 |
+| SAR reconnection kick | from the far end of the range | 0.003 | 0.006 | 0.007 | mV | at most 1 |
+| Supply power | filtering | 213.7 | 213.7 | 213.7 | uW | at most 220 |
 | Clock generator current | normal operation | 0.1028 | 0.1276 | 0.2483 | uA | at most 1 |
-| Model against transistors, settling | same corner | -4.995 | 1.549 | 6.363 | % | -15 to 15 |
-| THD from the model | 0.6 Vpp, 4096 samples | -97.06 | -96.88 | -85.43 | dBc | at most -66 |
-| Output noise estimate | .noise plus kT/C | 148.8 | 183.4 | 198.2 | uV | at most 120 |
+| Model against transistors, settling | same corner | -10.6 | -5.244 | -3.457 | % | -15 to 15 |
+| THD from the model | 0.6 Vpp, 4096 samples | -96.78 | -96.57 | -85.62 | dBc | at most -66 |
+| Output noise estimate | .noise plus kT/C | 109.2 | 131.8 | 146.2 | uV | at most 120 |
 
 The model's row compares its predicted settling time with the transistors' at the same corner. The model's
 THD and the noise estimate are stretch figures, not limits. The model's THD counts the op-amp's finite gain
@@ -117,8 +120,8 @@ at the same corner. The noise is an estimate from .noise in each phase plus the 
 ngspice has no periodic noise analysis.
 
 The output's DC level is vin plus twice the op-amp's offset plus the switches' charge, because C1 and C3 are
-both referenced to VSS. On the nominal die it is 1.25 to 1.56 mV above the input, and over the 40 mismatch runs
-at ss_hot its mean plus and minus three sigma spans −4.65 to +7.66 mV.
+both referenced to VSS. On the nominal die it is 0.51 to 0.84 mV above the input, and over the 40 mismatch runs
+at ss_hot its mean plus and minus three sigma spans −5.06 to +6.31 mV.
 
 ## Plots
 
@@ -128,8 +131,8 @@ The rising step into 10 pF at the five corners, and its error against the 0.05% 
 
 ![settling](datasheet_settling.png)
 
-The gain of the samples against the ideal filter at typical, from `make response` at commit 6629d84, before the
-op-amp was resized for noise (the gain is set by the capacitor ratios, and `make response` was not run again):
+The gain of the samples against the ideal filter at typical, from `make response` at commit 6629d84, on the
+op-amp's first revision (the gain is set by the capacitor ratios, and `make response` was not run again):
 
 ![response](datasheet_response.png)
 
@@ -143,8 +146,10 @@ Settling over the 40 mismatch runs at ss_hot:
 
 ## Layout
 
-The op-amp core is drawn (15,184 um², 1,213 fF of extracted wiring) with a common-centroid input pair, MIM Miller
-capacitors, the bias-line filters' poly resistors and MOS capacitors, and guard rings. It passes DRC in KLayout and Magic and LVS in Netgen, and every filter figure
+The op-amp core is drawn (32,863 um², 2,625 fF of extracted wiring in `signoff run signoff/opamp.toml` at
+commit 2c7600c's tree) with a common-centroid input pair, MIM Miller capacitors, the class-AB stage's coupling
+capacitor and gate resistor, the power-on bypass, the bias-line filters' poly resistors with their NMOS and MIM
+capacitors, and guard rings. The MIM capacitors take about half of its area. It passes DRC in KLayout and Magic and LVS in Netgen, and every filter figure
 above uses its extraction. The capacitor arrays, switches, clock generator, bias and test mux are not drawn
 yet. The controller goes through the stock OpenROAD flow on `sky130_fd_sc_hd` with no routing, DRC or antenna
 violation and positive setup and hold slack at the slow and fast corners with a 5% derate.
@@ -155,11 +160,12 @@ violation and positive setup and hold slack at the slow and fast corners with a 
 
 These are not met yet, and stand in `signoff/pending`:
 
-- The output noise estimate is 149 to 198 uVrms against the 120 uVrms aimed for. Stage 1's loads and stage 2
-  make most of it, and the arithmetic in `doc/failures.md` puts 120 uVrms at about 380 uW, over the 220 uW row.
-- The step-dependent end error of the settle bench (own limit 0.25 mV) reaches −0.62 to −0.66 mV at ff and sf,
-  85 C, 1.62 V, outside the CI corners (`doc/crossings.md`). A rising 0.5 V step then ends 0.13% short at
+- The output noise estimate is 109 to 146 uVrms against the 120 uVrms aimed for. Stage 2 makes about half of
+  the held noise, and the arithmetic in `doc/failures.md` puts 120 uVrms at fs_hot at about 330 uW, over the
+  220 uW row.
+- The step-dependent end error of the settle bench (own limit 0.25 mV) reaches −0.73 to −0.86 mV at ff and sf,
+  85 C, 1.62 V, outside the CI corners (`doc/crossings.md`). A rising 0.5 V step then ends 0.17% short at
   those corners.
 
-The model predicts the settling time within 6.4% at every corner, against its 15% limit, but not within the 5%
-aimed for at ff_cold (+6.4%). Only the op-amp core is drawn.
+The model predicts the settling time within 10.6% at every corner, against its 15% limit, but not within the 5%
+aimed for at ss_hot and fs_hot (−10.5% and −10.6%). Only the op-amp core is drawn.
