@@ -31,9 +31,13 @@ def run_measure(tmp_path, deck, sources, stop):
     lines = [f"* measure of {deck} on known signals"]
     lines += [f"v{node} {node} 0 {pwl(points)}" for node, points in sources.items()]
     lines += [f".tran 50n {stop:.12g}", control_block(deck), ".end"]
-    path = tmp_path / "measure.sp"
+    return run_deck(tmp_path / "measure.sp", lines)
+
+
+def run_deck(path, lines):
+    """Figures that ngspice prints as 'name = number' for a deck written from its lines, and its whole output."""
     path.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True,
                             timeout=120)
     figures = {}
     for name, value in FIGURE.findall(result.stdout):

@@ -1,12 +1,10 @@
 import math
 import re
-import subprocess
 
 import pytest
 
-from test_bench_measures import control_block
+from test_bench_measures import control_block, run_deck
 
-FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 POLE_HZ = 1e6
 PEAK_HZ = 100e6
 
@@ -38,16 +36,7 @@ def stand_in(gain, slope=0.0, two_poles_above=None, peak_gain=0.0):
 def run_loop(tmp_path, circuit):
     """The loop deck's own .control block run on a stand-in circuit."""
     lines = ["* loop margin of unity_loop.inc on a known loop gain", *circuit, control_block("unity_loop.inc"), ".end"]
-    path = tmp_path / "loop.sp"
-    path.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for name, value in FIGURE.findall(result.stdout):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            pass
-    return figures, result.stdout + result.stderr
+    return run_deck(tmp_path / "loop.sp", lines)
 
 
 def margin_db(loop_gain):
