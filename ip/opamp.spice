@@ -3,8 +3,8 @@
 .subckt opamp inn inp out ibias vdd vss
 
 * bias input and mirrors
-* The pbias family runs at 0.21 uA per um of width at L 2. Its low vdsat leaves the tail 54 mV over vdsat
-* under the pair's source at sf, 85 C and 1.62 V, and 75 mV at fs_hot.
+* The pbias family runs at 0.21 uA per um of width at L 2. Its low vdsat leaves the tail, the op-amp's least
+* margin, 119 mV over vdsat under the pair's source at ss_cold and 78 mV at ss, 85 C, 1.62 V with low R and C.
 xmpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58 $ 5 uA reference
 xmpn nbias pbias_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 2.5 uA
 xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long like xm8
@@ -52,7 +52,7 @@ xm9 out n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58
 xm10 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 as=58 ad=58 ps=400.6 pd=400.6 $ 42 uA, gm3 for the gain margin
 xrq1 ibias pq1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 400 kohm in two
 xrq2 pq1 pg vss sky130_fd_pr__res_high_po w=0.35 l=200
-xcq pg n2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, about three times xm10's gate
+xcq pg n2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, well above xm10's gate capacitance
 
 * power-on bypass
 * xcq and xcp would hold pg and pbias_f for several microseconds after the bias starts, so both are tied to
