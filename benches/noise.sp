@@ -74,8 +74,8 @@ let held_uvrms = 1e6*onoise_total
 let held_fall = noise1.fall
 
 * summing node at the end of phase 1, which Cv takes away
-* The summing node's density falls slowly above 1 GHz, where the pair's gate couples the tail's noise, so
-* its sweep reaches 100 GHz.
+* The summing node's density falls slowly above 1 GHz since the tail was widened, so its sweep reaches
+* 100 GHz.
 noise v(vg1) vvin1 dec 20 1 100g
 setplot noise3
 let fall = vecmax(onoise_spectrum*(frequency ge 10k))/onoise_spectrum[length(frequency) - 1]

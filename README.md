@@ -123,8 +123,8 @@ analyses with ngspice's per-device summary and prints each block's, section's an
 and phase-1 noise (`benches/noise_split.sp` and `benches/noise_split.py`). Stage 2 makes about half of the
 held noise and stage 1's loads a quarter. The four attempts that brought the estimate from 417.5 uVrms at tt (CI
 run of 546ba38) to 183.4 uVrms (CI run of bc77510) and then to 131.8 uVrms (`make noise-split` at commit c808848)
-are in `doc/failures.md`. The phase-1 analysis runs to 100 GHz, because the tail's noise reaches vg through the
-pair's gate and its density falls slowly above 1 GHz.
+are in `doc/failures.md`. The phase-1 analysis runs to 100 GHz, because with the wider tail the density at vg falls
+slowly above 1 GHz.
 
 The controller's self-checking Icarus bench and its reset test are in `benches/logic/`, run by
 `benches/logic.sh`. `flow/run_flow.sh` takes the same SystemVerilog through the stock OpenROAD-flow-scripts

@@ -365,6 +365,7 @@ gear integration the currents are steady at the operating point's values, so the
 ## Phase-1 noise band
 
 The noise bench prints a figure only when the density has fallen a thousandfold from its band to the top of the
-sweep. With the wider tail, the summing node's phase-1 density fell only 815 times by 10 GHz, because the tail's
-noise couples through the pair's gate. The phase-1 sweeps of the noise and noise-split benches now reach 100 GHz,
-where the density has fallen 1636 times at tt (schematic).
+sweep. With the wider tail, the summing node's phase-1 density fell only 815 times by 10 GHz. The split over the
+whole band names S8 and the tail among the largest phase-1 sources, and which device sets the slow fall above
+1 GHz was not studied. The phase-1 sweeps of the noise and noise-split benches now reach 100 GHz, where the
+density has fallen 1636 times at tt (schematic).
