@@ -35,7 +35,7 @@ DECK = """* Op-amp headroom with out at {level:g} V
 .include {netlist}
 
 vdd vdd 0 {{vdd}}
-xbias ibias vdd 0 bias
+xbias ibias 0 vdd 0 bias
 xamp inn 0 out ibias vdd 0 opamp
 cload out 0 10p
 

@@ -14,7 +14,7 @@ vrefh vrefh 0 1.15
 * S3, S4, S6 and S7 closed, so C1 and C3 hang on vg and Cv is off. The SAR reads out at the end of this phase.
 vvin2 vin2_s 0 dc 0.9 ac 1
 rvin2 vin2_s vin2 1k
-xbias2 ibias2 vdd 0 bias
+xbias2 ibias2 0 vdd 0 bias
 xamp2 vg2 0 out2 ibias2 vdd 0 opamp
 xnet2 vin2 vrefl vrefh vg2 out2 low low high low high low high low high low high vdd 0 sc_network
 xmux2 out2 pin2 low vdd 0 test_mux
@@ -25,7 +25,7 @@ csar2 out2 0 10p
 * C1 samples vin, C3 is reset, and S8 joins Cv to vg. The SAR is back on out before phase 1 ends.
 vvin1 vin1_s 0 dc 0.9 ac 1
 rvin1 vin1_s vin1 1k
-xbias1 ibias1 vdd 0 bias
+xbias1 ibias1 0 vdd 0 bias
 xamp1 vg1 0 out1 ibias1 vdd 0 opamp
 xnet1 vin1 vrefl vrefh vg1 out1 high high low high low high low low high low high vdd 0 sc_network
 xmux1 out1 pin1 low vdd 0 test_mux

@@ -3,7 +3,7 @@
 .include ../ip/bias.spice
 
 vdd vdd 0 {vdd}
-xbias ibias vdd 0 bias
+xbias ibias 0 vdd 0 bias
 xamp inn 0 out ibias vdd 0 opamp
 cload out 0 10p
 

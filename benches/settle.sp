@@ -27,7 +27,7 @@ vrefl vrefl 0 0.65
 vrefh vrefh 0 1.15
 
 * rising step: out preset to 0.65 V, C3 at 0.65 V, C1 at 1.1 V
-xbias_r ibias_r vdd 0 bias
+xbias_r ibias_r 0 vdd 0 bias
 xamp_r vg_r 0 out_r ibias_r vdd 0 opamp
 xnet_r vin vrefl vrefh vg_r out_r low p1e p2 p2b p2e low high low high low high vdd 0 sc_network
 xmux_r out_r pin_r low vdd 0 test_mux
@@ -35,7 +35,7 @@ cpin_r pin_r 0 100p
 .ic v(xnet_r.c1b)=1.1 v(xnet_r.c1t)=0 v(xnet_r.c3b)=0.65 v(xnet_r.c3t)=0
 
 * falling step: out preset to 1.15 V, C3 at 0.05 V, C1 empty
-xbias_f ibias_f vdd 0 bias
+xbias_f ibias_f 0 vdd 0 bias
 xamp_f vg_f 0 out_f ibias_f vdd 0 opamp
 xnet_f vin vrefl vrefh vg_f out_f low p1e p2 p2b p2e low high low high low high vdd 0 sc_network
 xmux_f out_f pin_f low vdd 0 test_mux
@@ -45,14 +45,14 @@ cpin_f pin_f 0 100p
 * kick copies of both, held in phase 1
 * They take the same SAR reconnection with no step after it, so the level they settle to is the charge each step
 * copy carries into its step, read long after the kick.
-xbias_kr ibias_kr vdd 0 bias
+xbias_kr ibias_kr 0 vdd 0 bias
 xamp_kr vg_kr 0 out_kr ibias_kr vdd 0 opamp
 xnet_kr vin vrefl vrefh vg_kr out_kr low high low high low low high low high low high vdd 0 sc_network
 xmux_kr out_kr pin_kr low vdd 0 test_mux
 cpin_kr pin_kr 0 100p
 .ic v(xnet_kr.c1b)=1.1 v(xnet_kr.c1t)=0 v(xnet_kr.c3b)=0.65 v(xnet_kr.c3t)=0
 
-xbias_kf ibias_kf vdd 0 bias
+xbias_kf ibias_kf 0 vdd 0 bias
 xamp_kf vg_kf 0 out_kf ibias_kf vdd 0 opamp
 xnet_kf vin vrefl vrefh vg_kf out_kf low high low high low low high low high low high vdd 0 sc_network
 xmux_kf out_kf pin_kf low vdd 0 test_mux

@@ -10,7 +10,7 @@ vsupply vdd vdd_bias 0
 * bias loaded by the op-amp
 * The op-amp runs in unity gain at its filter level, so that its supply current is that of the filter. The
 * level shift ramps with the supply, so that the op-amp starts from rest.
-xbias ibias vdd_bias 0 bias
+xbias ibias 0 vdd_bias 0 bias
 vsense ibias_amp ibias 0
 vamp vdd vdd_amp 0
 xamp inn 0 out ibias_amp vdd_amp 0 opamp

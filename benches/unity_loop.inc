@@ -3,7 +3,7 @@
 .include ../ip/bias.spice
 
 vdd vdd 0 {vdd}
-xbias ibias vdd 0 bias
+xbias ibias 0 vdd 0 bias
 xamp inn 0 out ibias vdd 0 opamp
 cload out 0 10p
 
@@ -18,7 +18,7 @@ vinject inject 0 dc 0 ac 1
 * closed-loop step on a second copy
 * The Bode figures cannot see an inner Miller loop that oscillates, so a unity-gain step must settle before
 * the phase margin is reported.
-xbias_step ibias_step vdd 0 bias
+xbias_step ibias_step 0 vdd 0 bias
 xamp_step inn_step inp_step out_step ibias_step vdd 0 opamp
 cload_step out_step 0 10p
 vshift_step out_step inn_step dc 0.9

@@ -1,5 +1,5 @@
 * Constant-gm beta-multiplier bias
-.subckt bias ibias vdd vss
+.subckt bias ibias ibias2 vdd vss
 
 * pmos mirror
 xmp1 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ long for the 1:1 ratio, lvt for headroom at 1.62 V
@@ -29,6 +29,15 @@ xmo3 ibias nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd
 xmo4 ibias nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xmn1
 xmo5 ibias nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xmn1
 
+* second output sink, for a second op-amp
+* Two op-amps on one 5 uA leg would each get 2.5 uA and slew at about 0.8 V/us at ss_cold, so each takes its own
+* leg. The first-order filter leaves this one unused.
+xmo6 ibias2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xmn1
+xmo7 ibias2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xmn1
+xmo8 ibias2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xmn1
+xmo9 ibias2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xmn1
+xmo10 ibias2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xmn1
+
 * start-up
 * The pull-up gate sits on nb, so the pull-up is fully on while the core is off and weakens once it runs.
 * Its current is the only one left standing, and four devices in series keep it near 0.1 uA because the
@@ -46,5 +55,6 @@ cw2 pb vss 4f
 cw3 ns vss 3f
 cw4 st vss 2f
 cw5 ibias vss 5f
+cw6 ibias2 vss 5f
 
 .ends

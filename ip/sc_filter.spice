@@ -20,7 +20,7 @@ xbuf_mux_en mux_en_a vss vss vdd vdd mux_en sky130_fd_sc_hd__buf_2
 xclock clk hold ref_en ref_sel mux_en p1 p1e p2 p2b p2e sel_in sel_in_b sel_l sel_l_b sel_h sel_h_b mux_on vdd vss clock_gen
 xnetwork vin vrefl vrefh vg out p1 p1e p2 p2b p2e sel_in sel_in_b sel_l sel_l_b sel_h sel_h_b vdd vss sc_network
 xamp vg vss out ibias vdd vss opamp
-xbias ibias vdd vss bias
+xbias ibias vss vdd vss bias $ the second output is for a second op-amp; on vss it draws nothing
 xmux out test_pin mux_on vdd vss test_mux
 
 * wire loads

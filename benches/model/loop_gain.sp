@@ -15,7 +15,7 @@ vrefl vrefl 0 0.65
 vrefh vrefh 0 1.15
 
 * phase-2 network with its loads
-xbias ibias vdd 0 bias
+xbias ibias 0 vdd 0 bias
 xamp inn 0 out ibias vdd 0 opamp
 xnet vin vrefl vrefh vg out low low high low high low high low high low high vdd 0 sc_network
 xmux out pin low vdd 0 test_mux

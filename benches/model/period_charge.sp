@@ -29,7 +29,7 @@ vrefh vrefh 0 1.15
 * filter in normal mode with its loads
 xclock clk low low low low p1 p1e p2 p2b p2e sel_in sel_in_b sel_l sel_l_b sel_h sel_h_b mux_on vdd 0 clock_gen
 xnet vin vrefl vrefh vg out p1 p1e p2 p2b p2e sel_in sel_in_b sel_l sel_l_b sel_h sel_h_b vdd 0 sc_network
-xbias ibias vdd 0 bias
+xbias ibias 0 vdd 0 bias
 xamp vg 0 out ibias vdd 0 opamp
 xmux out pin mux_on vdd 0 test_mux
 cpin pin 0 100p

@@ -5,7 +5,7 @@
 
 vdd vdd 0 {vdd}
 vlow low 0 0
-xbias ibias vdd 0 bias
+xbias ibias 0 vdd 0 bias
 xamp inn 0 out ibias vdd 0 opamp
 
 * loads of phase 2
