@@ -31,12 +31,12 @@ filter: $(VENV)/done $(RTL_VVP) layout
 sizing: $(VENV)/done
 	$(PYTHON) design/size_opamp.py
 
-# op-amp core layout, and its picture for the documents
+# drawn blocks, and their pictures for the documents
 layout:
 	$(PYTHON_EXE) layout/opamp.py build/layout/opamp.gds ip/opamp.spice
 
 layout-picture: layout
-	$(PYTHON_EXE) layout/plot_opamp.py build/layout/opamp.gds doc/opamp_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/opamp.gds doc/opamp_layout.png
 
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-# Picture of the op-amp layout for the documents
+# Picture of a layout for the documents
 import sys
 
 import klayout.lay as lay
