@@ -49,12 +49,4 @@ xms4 st nb nsu3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1
 xms5 st nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lvt and wide, outpulls the chain at the low nb of ff_cold
 xms6 pb st nb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ small injector, any current starts the core
 
-* wire loads
-cw1 nb vss 6f
-cw2 pb vss 4f
-cw3 ns vss 3f
-cw4 st vss 2f
-cw5 ibias vss 5f
-cw6 ibias2 vss 5f
-
 .ends
