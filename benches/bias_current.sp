@@ -11,8 +11,6 @@ vsense2 diode2 ibias2 0
 xdiode diode diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xdiode2 diode2 diode2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 as=6.96 ad=6.96 ps=48.58 pd=48.58
 
-* Gear integration keeps the class-AB op-amp's start-up bench free of ringing, and this bench uses the same.
-.options method=gear
 .save vsense#branch vsense2#branch
 .tran 20n 60u
 
