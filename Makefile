@@ -43,10 +43,11 @@ layout-picture: layout
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run, and either one failing fails the target
+# every configuration runs, and any one failing fails the target
 signoff: $(VENV)/done $(RTL_VVP) layout
 	status=0; \
 	signoff run signoff/opamp.toml || status=1; \
+	signoff run signoff/bias.toml || status=1; \
 	signoff run signoff/sc_filter.toml || status=1; \
 	exit $$status
 
