@@ -34,9 +34,11 @@ sizing: $(VENV)/done
 # drawn blocks, and their pictures for the documents
 layout:
 	$(PYTHON_EXE) layout/opamp.py build/layout/opamp.gds ip/opamp.spice
+	$(PYTHON_EXE) layout/sc_network.py build/layout/sc_network.gds ip/sc_network.spice
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/opamp.gds doc/opamp_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/sc_network.gds doc/sc_network_layout.png
 
 pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
