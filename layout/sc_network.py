@@ -52,9 +52,10 @@ NMOS = {
     "xs5a":    ("n", 0.42, 2, "c3b", "p1", "vss"),
 }
 
-# Tracks below the array, nearest first. The top-plate nets run on met4 and the bottom-plate nets on met2,
-# with out furthest from vg.
-TOP_TRACKS = ["cvt", "c1t", "c3t", "vg"]
+# Tracks below the array, nearest first. The top-plate nets run on met4 and the bottom-plate nets on met2.
+# vg's track is nearest the array and furthest from the bottom plates' tracks, whose coupling to vg moves the
+# charge that a step leaves on C2.
+TOP_TRACKS = ["vg", "c1t", "c3t", "cvt"]
 BOTTOM_TRACKS = ["c1b", "c3b", "out"]
 
 # buses below the switches, on met2
