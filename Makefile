@@ -34,10 +34,12 @@ sizing: $(VENV)/done
 # drawn blocks, and their pictures for the documents
 layout:
 	$(PYTHON_EXE) layout/opamp.py build/layout/opamp.gds ip/opamp.spice
+	$(PYTHON_EXE) layout/sc_network.py build/layout/sc_network.gds ip/sc_network.spice
 	$(PYTHON_EXE) layout/bias.py build/layout/bias.gds ip/bias.spice
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/opamp.gds doc/opamp_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/sc_network.gds doc/sc_network_layout.png
 	$(PYTHON_EXE) layout/picture.py build/layout/bias.gds doc/bias_layout.png
 
 pytest: $(VENV)/done
@@ -47,6 +49,7 @@ pytest: $(VENV)/done
 signoff: $(VENV)/done $(RTL_VVP) layout
 	status=0; \
 	signoff run signoff/opamp.toml || status=1; \
+	signoff run signoff/sc_network.toml || status=1; \
 	signoff run signoff/bias.toml || status=1; \
 	signoff run signoff/sc_filter.toml || status=1; \
 	exit $$status
