@@ -5,7 +5,7 @@ from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
-from opamp import Canvas, RING_MARGIN, RING_TAP, column, drop, ring, via1
+from opamp import Canvas, RING_MARGIN, RING_TAP, column, cut_array, drop, ring, via1
 
 # Unit capacitors, top row first. A is C1, B is C3, F is C2, V is Cv and D a dummy.
 # C1 and C3 alternate by rows about the array's centre, and C2 and Cv sit in mirror image either side.
@@ -28,7 +28,7 @@ PLATES = {
 }
 UNIT = 10
 PITCH = 13
-SHEET = 0.8
+SHEET = 0.5
 
 # Switches left to right, each a single finger: type, W, L, left, gate, right.
 # The PMOS of S1 and S6 share one n-well, and vg's three switches sit under the array's centre.
@@ -52,44 +52,44 @@ NMOS = {
     "xs5a":    ("n", 0.42, 2, "c3b", "p1", "vss"),
 }
 
-# Tracks below the array, nearest first. The top-plate nets run on met4 and the bottom-plate nets on met2.
-# vg's track is nearest the array and furthest from the bottom plates' tracks, whose coupling to vg moves the
-# charge that a step leaves on C2.
+# Tracks below the array, each list nearest first. The bottom-plate nets run on met2 and the top-plate nets on met5.
 TOP_TRACKS = ["vg", "c1t", "c3t", "cvt"]
-BOTTOM_TRACKS = ["c1b", "c3b", "out"]
+BOTTOM_TRACKS = ["c1b", "c3b", "out", "vss"]
 
 # buses below the switches, on met2
 BUSES = ["p1", "p1e", "p2", "p2b", "p2e", "sel_in", "sel_in_b", "sel_l", "sel_l_b", "sel_h", "sel_h_b",
          "vin", "vrefl", "vrefh"]
 
-# Met5 drops from top plates to their tracks: net, column, rows with a via4 to the plate.
-# Each group's own units are joined on met4 first, so that a drop crosses no other drop.
-TOP_DROPS = [
-    ("cvt", 1, [1]), ("vg", 3, [1]), ("c1t", 5, [1, 4]), ("c3t", 7, [2, 3]), ("vg", 9, [1]), ("cvt", 11, [1]),
-]
+# Every unit is drawn alike, so that C1, C3 and C2 carry the same fringe a unit and their ratios stay those of
+# the unit counts. Its top plate reaches a met5 strap through one via4 and its bottom plate a met2 strap through
+# one via2, each at its net's height in the row, and a met4 grid on vss fills every gap between the units, so
+# that no top plate sees another capacitor's bottom plate.
+TOP_OFFSET = {"vg": 0.0, "c1t": 3.4, "c3t": 3.4, "cvt": -3.4}
+BOTTOM_OFFSET = {"out": 0.0, "c1b": 2.0, "c3b": 2.0, "vss": -2.0}
 
-# Met1 drops from bottom plates to their tracks: net, x, and the heights of their via2 on the sheets
-BOTTOM_DROPS = [
-    ("out", 3 * PITCH + 2.5, [PITCH - 0.45]),
-    ("c1b", 4 * PITCH + UNIT + 2.4, [PITCH + UNIT / 2, 4 * PITCH + UNIT / 2]),
-    ("c3b", 7 * PITCH + UNIT + 0.6, [2 * PITCH + UNIT / 2, 3 * PITCH + UNIT / 2]),
-    ("out", 9 * PITCH + UNIT - 2.5, [PITCH - 0.45]),
-]
+# trunks from the straps down to the tracks, top plates on met4 left of the array and bottom plates on met1 right
+# of it, nearest first
+TOP_TRUNKS = ["vg", "c1t", "c3t", "cvt"]
+BOTTOM_TRUNKS = ["out", "c1b", "c3b", "vss"]
 
-EXTRA_LAYERS = {"via4": (71, 44), "met5": (72, 20), "met4.label": (71, 5)}
+EXTRA_LAYERS = {"via4": (71, 44), "met5": (72, 20), "met5.label": (72, 5)}
 
-FIRST_TOP_TRACK = -4.0
-TOP_PITCH = 2.0
-TOP_WIDTH = 1.2
-BOTTOM_PITCH = 0.7
-BRIDGE = 1.0
-DROP5 = 1.6
+FIRST_BOTTOM_TRACK = -2.0
+TOP_PITCH = 3.2
+STRAP5 = 1.6
+STRAP2 = 0.4
+GRID = 1.2
+TOP_TRUNK_PITCH = 2.4
+TOP_TRUNK_WIDTH = 1.2
+BOTTOM_TRUNK_PITCH = 1.0
+BOTTOM_TRUNK_WIDTH = 0.4
 CONTACT = 0.7
 ISLAND_GAP = 1.5
 HEAD = 0.55
 ROW_GAP = 1.4
 SECTION_GAP = 3.0
 BUS_PITCH = 0.7
+BOTTOM_PITCH = 0.7
 PAD = 0.13
 RAIL = 0.185
 
@@ -123,77 +123,66 @@ def letter_at(c, r):
     return None
 
 
-def drop_x(net, c):
-    # vg's drops keep 5 um from out's met1 drops under the same units
-    x = c * PITCH + UNIT / 2
-    if net == "vg":
-        x += 2.5 if c < len(UNITS[0]) / 2 else -2.5
-    return x
+def box(x0, y0, x1, y1):
+    return db.Region(db.Box(*(round(value * 1000) for value in (x0, y0, x1, y1))))
 
 
 def draw_array(canvas):
-    """Units with their met3 sheets and met4 plates, sheets merged where neighbours share a bottom plate."""
-    # Magic's cap-contact width rule trips where a via4 meets the via3 array, so no via3 sits under a via4.
-    via4s = [(drop_x(net, c), r * PITCH + UNIT / 2) for net, c, rows in TOP_DROPS for r in rows]
-    def box(x0, y0, x1, y1):
-        return db.Region(db.Box(*(round(value * 1000) for value in (x0, y0, x1, y1))))
-
-    sheets = {}
+    """Units, the vss grid between them, and each row's straps; returns each net's strap heights and extent."""
+    columns, rows = len(UNITS[0]), len(UNITS)
+    top_straps, bottom_straps = {}, {}
     plates = db.Region()
-    for r in range(len(UNITS)):
-        for c in range(len(UNITS[0])):
+    for r in range(rows):
+        for c in range(columns):
             letter = letter_at(c, r)
             _, top, bottom = PLATES[letter]
             x0, y0, x1, y1 = unit_box(c, r)
+            middle_x, middle_y = (x0 + x1) / 2, (y0 + y1) / 2
+
+            # plate, sheet and the via3 array
+            # Magic's cap-contact width rule trips where a via4 meets the via3 array, so no via3 sits under a via4.
             canvas.box("capm", x0, y0, x1, y1)
+            canvas.box("met3", x0 - SHEET, y0 - SHEET, x1 + SHEET, y1 + SHEET)
+            plates += box(x0 - SHEET, y0 - SHEET, x1 + SHEET, y1 + SHEET)
+            via4 = (middle_x, middle_y + TOP_OFFSET[top]) if letter != "D" else None
             for x in column(x0 + 0.5, x1 - 0.5, 0.2, 1.0):
                 for y in column(y0 + 0.5, y1 - 0.5, 0.2, 1.0):
-                    if all(abs(x - u) > 0.7 or abs(y - v) > 0.7 for u, v in via4s):
+                    if not via4 or abs(x - via4[0]) > 0.7 or abs(y - via4[1]) > 0.7:
                         canvas.square("via3", x, y, 0.2)
-            plates += box(x0, y0, x1, y1)
-            sheet = sheets.setdefault(bottom, db.Region())
-            sheet += box(x0 - SHEET, y0 - SHEET, x1 + SHEET, y1 + SHEET)
 
-            # Sheets and plates of C1 and C3 join along their rows only, so that every unit of either sees the
-            # same edges of its own sheet and the same met4 bridges over it. The others join both ways.
-            right, above = letter_at(c + 1, r), letter_at(c, r + 1)
-            upwards = letter not in "AB"
-            if right and PLATES[right][2] == bottom:
-                sheet += box(x1, y0 - SHEET, x1 + PITCH - UNIT, y1 + SHEET)
-            if upwards and above and PLATES[above][2] == bottom:
-                sheet += box(x0 - SHEET, y1, x1 + SHEET, y1 + PITCH - UNIT)
-            corner = letter_at(c + 1, r + 1)
-            if upwards and right and above and corner and {PLATES[n][2] for n in (right, above, corner)} == {bottom}:
-                sheet += box(x1, y1, x1 + PITCH - UNIT, y1 + PITCH - UNIT)
-            if right == letter and letter in "ABFV":
-                middle = (y0 + y1) / 2
-                plates += box(x1, middle - BRIDGE / 2, x1 + PITCH - UNIT, middle + BRIDGE / 2)
-            if above == letter and letter in "FV":
-                middle = (x0 + x1) / 2
-                plates += box(middle - BRIDGE / 2, y1, middle + BRIDGE / 2, y1 + PITCH - UNIT)
-
-            # dummy top plate to its own sheet, outwards
+            # dummy plates join the grid and their sheets on the array's edge
             if letter == "D":
-                outward = [(c == 0, (x0 - 0.55, y0 + 2, x0, y1 - 2)),
-                           (c == len(UNITS[0]) - 1, (x1, y0 + 2, x1 + 0.55, y1 - 2)),
-                           (r == 0, (x0 + 2, y0 - 0.55, x1 - 2, y0)),
-                           (r == len(UNITS) - 1, (x0 + 2, y1, x1 - 2, y1 + 0.55))]
-                for wanted, (u0, v0, u1, v1) in outward:
+                plates += box(x0 - PITCH / 2 + UNIT / 2, y0 - PITCH / 2 + UNIT / 2,
+                              x1 + PITCH / 2 - UNIT / 2, y1 + PITCH / 2 - UNIT / 2)
+                edges = [(c == 0, (x0 - SHEET - 0.6, y0, x0 - SHEET, y1)),
+                         (c == columns - 1, (x1 + SHEET, y0, x1 + SHEET + 0.6, y1)),
+                         (r == 0, (x0, y0 - SHEET - 0.6, x1, y0 - SHEET)),
+                         (r == rows - 1, (x0, y1 + SHEET, x1, y1 + SHEET + 0.6))]
+                for wanted, (u0, v0, u1, v1) in edges:
                     if wanted:
+                        canvas.box("met3", u0, v0, u1, v1)
                         plates += box(u0, v0, u1, v1)
-                        if u1 - u0 < 1:
-                            x = u0 + 0.2 if u0 < x0 else u1 - 0.2
-                            for y in column(v0, v1, 0.2, 0.6):
-                                canvas.square("via3", x, y, 0.2)
-                        else:
-                            y = v0 + 0.2 if v0 < y0 else v1 - 0.2
-                            for x in column(u0, u1, 0.2, 0.6):
-                                canvas.square("via3", x, y, 0.2)
+                        cut_array(canvas, "via3", u0 + 0.1, v0 + 0.1, u1 - 0.1, v1 - 0.1, 0.6)
+            else:
+                canvas.square("via4", *via4, 0.8)
+                top_straps.setdefault((top, via4[1]), []).append(middle_x)
+
+            # bottom plate down to its strap, from the sheet's margin because no via2 may sit under the capm
+            x, y = x1 + SHEET - 0.2, middle_y + BOTTOM_OFFSET[bottom]
+            canvas.square("via2", x, y, 0.2)
+            canvas.square("met2", x, y, 0.6)
+            bottom_straps.setdefault((bottom, y), []).append(x)
+
+    # vss grid in the gaps
+    for c in range(1, columns):
+        x = c * PITCH - (PITCH - UNIT) / 2
+        plates += box(x - GRID / 2, -SHEET, x + GRID / 2, rows * PITCH - (PITCH - UNIT) + SHEET)
+    for r in range(1, rows):
+        y = r * PITCH - (PITCH - UNIT) / 2
+        plates += box(-SHEET, y - GRID / 2, columns * PITCH - (PITCH - UNIT) + SHEET, y + GRID / 2)
     plates.merge()
     canvas.region("met4", plates)
-    for region in sheets.values():
-        region.merge()
-        canvas.region("met3", region)
+    return top_straps, bottom_straps
 
 
 def draw_switch(canvas, device, x0, y0, stubs):
@@ -238,14 +227,16 @@ def main(gds="build/layout/sc_network.gds", schematic="ip/sc_network.spice"):
     canvas.index.update({name: canvas.layout.layer(*number) for name, number in EXTRA_LAYERS.items()})
 
     # capacitor array
-    draw_array(canvas)
+    top_straps, bottom_straps = draw_array(canvas)
     array_right = len(UNITS[0]) * PITCH - (PITCH - UNIT)
 
     # track heights below the array
-    top_y = {net: FIRST_TOP_TRACK - k * TOP_PITCH for k, net in enumerate(TOP_TRACKS)}
-    first_bottom = top_y[TOP_TRACKS[-1]] - 1.5
-    bottom_y = {net: first_bottom - k * BOTTOM_PITCH for k, net in enumerate(BOTTOM_TRACKS)}
-    ring_top = bottom_y[BOTTOM_TRACKS[-1]] - ROW_GAP
+    # The bottom plates' tracks run nearest the array, so that the top plates' stubs from the switches stay short
+    # and cross none of them.
+    bottom_y = {net: FIRST_BOTTOM_TRACK - k * BOTTOM_PITCH for k, net in enumerate(BOTTOM_TRACKS)}
+    first_top = bottom_y[BOTTOM_TRACKS[-1]] - 2.5
+    top_y = {net: first_top - k * TOP_PITCH for k, net in enumerate(TOP_TRACKS)}
+    ring_top = top_y[TOP_TRACKS[-1]] - STRAP5 / 2 - ROW_GAP
     tallest = max(device[1] for device in {**PMOS, **NMOS}.values())
     row_y = ring_top - RING_TAP - RING_MARGIN - tallest
     ring_bottom = row_y - HEAD - RING_MARGIN - RING_TAP
@@ -294,22 +285,20 @@ def main(gds="build/layout/sc_network.gds", schematic="ip/sc_network.spice"):
             vias.append((x, y))
             verticals.append((net, x, low, y + 0.16, PAD))
 
-    # substrate ring up to the array's vss sheet
+    # substrate ring up to its track
     rail = sections["n"][0] + RING_TAP / 2
-    via1(canvas, rail, -0.45)
-    canvas.square("via2", rail, -0.45, 0.2)
-    canvas.square("met2", rail, -0.45, 0.6)
-    verticals.append(("vss", rail, ring_top - 0.5, -0.29, RAIL))
+    via1(canvas, rail, bottom_y["vss"])
+    verticals.append(("vss", rail, ring_top - 0.5, bottom_y["vss"] + 0.16, RAIL))
 
-    # bottom plates down to their tracks
-    for net, x, heights in BOTTOM_DROPS:
-        for y in heights:
-            canvas.square("via2", x, y, 0.2)
-            canvas.square("met2", x, y, 0.6)
-            via1(canvas, x, y)
+    # bottom-plate straps right to their met1 trunks, and the trunks down to the tracks
+    bottom_x = {net: array_right + SHEET + 1.5 + k * BOTTOM_TRUNK_PITCH for k, net in enumerate(BOTTOM_TRUNKS)}
+    for (net, y), xs in bottom_straps.items():
+        canvas.box("met2", min(xs) - 0.3, y - STRAP2 / 2, bottom_x[net] + 0.3, y + STRAP2 / 2)
+        via1(canvas, bottom_x[net], y)
+    for net, x in bottom_x.items():
+        top = max(y for (name, y) in bottom_straps if name == net)
+        canvas.box("met1", x - BOTTOM_TRUNK_WIDTH / 2, bottom_y[net] - 0.16, x + BOTTOM_TRUNK_WIDTH / 2, top + 0.16)
         via1(canvas, x, bottom_y[net])
-        vias.append((x, bottom_y[net]))
-        verticals.append((net, x, bottom_y[net] - 0.16, max(heights) + 0.16, PAD))
 
     for k, (x, y) in enumerate(vias):
         if any(abs(x - u) < 0.6 and abs(y - v) < 0.6 for u, v in vias[k + 1:]):
@@ -321,28 +310,32 @@ def main(gds="build/layout/sc_network.gds", schematic="ip/sc_network.spice"):
         width = 0.115 if half == PAD else half
         canvas.box("met1", x - width, low, x + width, high)
 
-    # top plates down to their tracks on met5
-    landings = {}
-    for net, c, rows in TOP_DROPS:
-        x = drop_x(net, c)
-        y = top_y[net]
-        for r in rows:
-            canvas.square("via4", x, r * PITCH + UNIT / 2, 0.8)
+    # top-plate straps left to their met4 trunks, and the trunks down to the met5 tracks
+    top_x = {net: -SHEET - 2.2 - k * TOP_TRUNK_PITCH for k, net in enumerate(TOP_TRUNKS)}
+    for (net, y), xs in top_straps.items():
+        canvas.box("met5", top_x[net] - STRAP5 / 2, y - STRAP5 / 2, max(xs) + STRAP5 / 2, y + STRAP5 / 2)
+        canvas.square("via4", top_x[net], y, 0.8)
+    for net, x in top_x.items():
+        top = max(y for (name, y) in top_straps if name == net)
+        canvas.box("met4", x - TOP_TRUNK_WIDTH / 2, top_y[net] - 0.6, x + TOP_TRUNK_WIDTH / 2, top + 0.6)
+        canvas.square("via4", x, top_y[net], 0.8)
+    for net, x, y in stacks:
+        canvas.square("met4", x, y, 1.2)
         canvas.square("via4", x, y, 0.8)
-        canvas.box("met5", x - DROP5 / 2, y - DROP5 / 2, x + DROP5 / 2, max(rows) * PITCH + UNIT / 2 + DROP5 / 2)
-        landings.setdefault(net, []).append(x)
 
-    # plate tracks on met4 and met2, buses on met2
+    # plate tracks on met5, the others on met2
     for net, y in top_y.items():
-        xs = landings[net] + [x for name, x, _ in stacks if name == net]
-        canvas.box("met4", min(xs) - TOP_WIDTH / 2, y - TOP_WIDTH / 2, max(xs) + TOP_WIDTH / 2, y + TOP_WIDTH / 2)
+        xs = [top_x[net]] + [x for name, x, _ in stacks if name == net]
+        canvas.box("met5", min(xs) - STRAP5 / 2, y - STRAP5 / 2, max(xs) + STRAP5 / 2, y + STRAP5 / 2)
     for net, y in {**bottom_y, **bus_y}.items():
         xs = [x for name, x, *_ in verticals if name == net]
+        if net in bottom_x:
+            xs.append(bottom_x[net])
         canvas.box("met2", min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
 
     # port and net labels
     for net, y in top_y.items():
-        canvas.cell.shapes(canvas.index["met4.label"]).insert(db.DText(net, min(landings[net]), y))
+        canvas.label("met5", net, top_x[net], y)
     for net, y in {**bottom_y, **bus_y}.items():
         xs = [x for name, x, *_ in verticals if name == net]
         canvas.label("met2", net, (min(xs) + max(xs)) / 2, y)
