@@ -369,3 +369,25 @@ sweep. With the wider tail, the summing node's phase-1 density fell only 815 tim
 whole band names S8 and the tail among the largest phase-1 sources, and which device sets the slow fall above
 1 GHz was not studied. The phase-1 sweeps of the noise and noise-split benches now reach 100 GHz, where the
 density has fallen 1636 times at tt (schematic).
+
+## Drawn network's end-step error
+
+The first drawing of the capacitor network joined each capacitor's units by met4 bridges and met3 sheets in the
+gaps, C1 and C3 along their rows and C2 both ways, and ran met5 drops and straps over other capacitors' units.
+Extracted, C2 carried 11.0 fF of its own fringe a unit against 10.9 for C1 and C3, and the top plates saw other
+capacitors' bottom plates through the gaps (1.1 fF from c1t to c3b). The network's ratios moved by about 0.05%,
+and the settle bench's end-step error went from -0.067 to -0.363 mV at tt against at most 0.25 mV, because that
+row compares a 0.5 V step with charge balance and so holds the ratio (C1 + C3)/(C2 + C3) to about 0.02%.
+
+Every unit is now drawn alike. Its met4 plate covers its met3 sheet, one via4 takes it to a met5 strap and one
+via2 takes the sheet to a met2 strap, each at its net's height in the row, and a met4 grid on vss fills every
+gap, so a top plate sees only its own sheet, the grid and other top plates. The bottom plates' tracks run
+nearest the array, so the top plates' stubs from the switches stay short. Extracted, the units carry 10.22 to
+10.26 fF of fringe each, and the end-step error is +0.002 mV at tt and -0.115 mV at ss_hot (signoff sim of
+settle at commit aea1433 with the network, bias and op-amp extracted, against -0.064 and -0.161 mV in the CI run
+of eb7050c). The grid adds about 80 fF from vg to vss, and with the extracted bottom plates the settling time
+rises from 1.985 to 2.081 us at ss_hot.
+
+The second drawing failed DRC twice on the way: the grid stood 0.3 um from the plates where metal wider than
+3 um needs 0.4 um, and the via2 sat under the capm, which may not cover a via2. The grid is 1.2 um wide, and the
+via2 sits in the sheet's margin beside the capm.
