@@ -306,8 +306,11 @@ checked by hand before it was built. Findings 30 and 32 concern the biquad, whic
      - The row can't be met within the power row
      - The free step first, then power up to 200 uW at tt (194 uW in the CI run). Stage 3's gm3 stays far
        above the (k - 1) gm2 the damping needs, and the arithmetic and the best figure stay with the pending
-       row.
-     - power, phase_margin and loop_stability rows, ``design/opamp_sizing.md``
+       row. The bias block has a second 5 uA output, ibias2, matched to the first and drawn interleaved with it,
+       for the biquad's second op-amp.
+     - power, phase_margin and loop_stability rows, ``design/opamp_sizing.md``; ``benches/bias_current.sp`` in
+       ``signoff/bias.toml`` prints ibias2 and its ratio to ibias, and the LVS fault
+       ``tests/faults/output_copy_on_ibias.patch`` moves one copy between the outputs
    * - -
      - corner.sp and tone.sp, and loop.sp and loop_test_pin.sp, repeated one deck each, and the whole-filter
        decks repeated their preamble.
