@@ -88,7 +88,7 @@ xc3_8 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc3_9 c3t c3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * dummy ring around the array, both plates on vss
-xcd_0 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ edge dummy, 34 in the ring
+xcd_0 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ edge dummy, 52 in the ring
 xcd_1 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcd_2 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcd_3 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -122,5 +122,23 @@ xcd_30 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcd_31 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcd_32 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcd_33 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_34 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_35 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_36 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_37 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_38 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_39 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_40 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_41 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_42 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_43 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_44 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_45 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_46 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_47 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_48 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_49 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_50 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcd_51 vss vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends

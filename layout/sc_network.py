@@ -8,14 +8,13 @@ import klayout.db as db
 from opamp import Canvas, RING_MARGIN, RING_TAP, column, cut_array, drop, ring, via1
 
 # Unit capacitors, top row first. A is C1, B is C3, F is C2, V is Cv and D a dummy.
-# C1 and C3 alternate by rows about the array's centre, and C2 and Cv sit in mirror image either side.
+# C1 and C3 alternate in a checkerboard of two rows, so that every unit of either touches a dummy row and leaves
+# the array over dummies alone, and C2 and then Cv sit in mirror image either side.
 UNITS = [
-    "DDDDDDDDDDDDD",
-    "DVVFAAAAAFVVD",
-    "DVFFBBBBBFFVD",
-    "DVFFBBBBBFFVD",
-    "DVVFAAAAAFVVD",
-    "DDDDDDDDDDDDD",
+    "DDDDDDDDDDDDDDDDDDDDDDDD",
+    "DVVVFFF" "BABABABABA" "FFFVVVD",
+    "DVVVFFF" "ABABABABAB" "FFFVVVD",
+    "DDDDDDDDDDDDDDDDDDDDDDDD",
 ]
 
 # letter: schematic prefix, top plate, bottom plate
@@ -52,35 +51,39 @@ NMOS = {
     "xs5a":    ("n", 0.42, 2, "c3b", "p1", "vss"),
 }
 
-# Tracks below the array, each list nearest first. The bottom-plate nets run on met2 and the top-plate nets on met5.
-TOP_TRACKS = ["vg", "c1t", "c3t", "cvt"]
+# Tracks below the array, each list nearest first. The bottom-plate nets run on met2 and the top-plate nets on met4.
 BOTTOM_TRACKS = ["c1b", "c3b", "out", "vss"]
+TOP_TRACKS = ["c1t", "c3t", "cvt", "vg"]
 
 # buses below the switches, on met2
 BUSES = ["p1", "p1e", "p2", "p2b", "p2e", "sel_in", "sel_in_b", "sel_l", "sel_l_b", "sel_h", "sel_h_b",
          "vin", "vrefl", "vrefh"]
 
 # Every unit is drawn alike, so that C1, C3 and C2 carry the same fringe a unit and their ratios stay those of
-# the unit counts. Its top plate reaches a met5 strap through one via4 and its bottom plate a met2 strap through
-# one via2, each at its net's height in the row, and a met4 grid on vss fills every gap between the units, so
-# that no top plate sees another capacitor's bottom plate.
-TOP_OFFSET = {"vg": 0.0, "c1t": 3.4, "c3t": 3.4, "cvt": -3.4}
-BOTTOM_OFFSET = {"out": 0.0, "c1b": 2.0, "c3b": 2.0, "vss": -2.0}
+# the unit counts. Its met4 plate covers its met3 sheet, one via4 takes it to met5 and one via2 takes the sheet to
+# a met2 strap at its net's height in the row, and a met4 grid on vss fills every gap between the units, so that
+# no top plate sees another capacitor's bottom plate.
+# C1 and C3 leave on met5 across the dummy rows, the lower row's units straight down to their tracks and the upper
+# row's to collectors above the array. C2 and Cv leave on met5 straps sideways over Cv and the dummies. So no
+# wire of c1t or c3t passes over vg or cvt, whose coupling would move a held output while c1t floats.
+TOP_OFFSET = {"vg": 0.0, "cvt": -3.4, "c1t": 0.0, "c3t": 0.0}
+BOTTOM_OFFSET = {"c1b": 3.0, "c3b": 1.0, "out": -1.0, "vss": -3.0}
 
-# trunks from the straps down to the tracks, top plates on met4 left of the array and bottom plates on met1 right
-# of it, nearest first
-TOP_TRUNKS = ["vg", "c1t", "c3t", "cvt"]
+# trunks outside the array, nearest first: vg and cvt on met3 either side, c1t and c3t on met4 on the left
+SIDE_TRUNKS = ["vg", "cvt"]
+FAR_TRUNKS = ["c1t", "c3t"]
 BOTTOM_TRUNKS = ["out", "c1b", "c3b", "vss"]
 
-EXTRA_LAYERS = {"via4": (71, 44), "met5": (72, 20), "met5.label": (72, 5)}
+EXTRA_LAYERS = {"via4": (71, 44), "met5": (72, 20), "met4.label": (71, 5)}
 
-FIRST_BOTTOM_TRACK = -2.0
-TOP_PITCH = 3.2
+FIRST_BOTTOM_TRACK = -2.5
+TOP_PITCH = 2.0
+WIDE = 1.2
 STRAP5 = 1.6
 STRAP2 = 0.4
 GRID = 1.2
-TOP_TRUNK_PITCH = 2.4
-TOP_TRUNK_WIDTH = 1.2
+TRUNK_PITCH = 2.4
+COLLECTOR_PITCH = 1.6
 BOTTOM_TRUNK_PITCH = 1.0
 BOTTOM_TRUNK_WIDTH = 0.4
 CONTACT = 0.7
@@ -128,9 +131,9 @@ def box(x0, y0, x1, y1):
 
 
 def draw_array(canvas):
-    """Units, the vss grid between them, and each row's straps; returns each net's strap heights and extent."""
+    """Units and the vss grid between them; returns the top plates' exits and the bottom plates' straps."""
     columns, rows = len(UNITS[0]), len(UNITS)
-    top_straps, bottom_straps = {}, {}
+    risers, side_straps, bottom_straps = [], {}, {}
     plates = db.Region()
     for r in range(rows):
         for c in range(columns):
@@ -163,9 +166,13 @@ def draw_array(canvas):
                         canvas.box("met3", u0, v0, u1, v1)
                         plates += box(u0, v0, u1, v1)
                         cut_array(canvas, "via3", u0 + 0.1, v0 + 0.1, u1 - 0.1, v1 - 0.1, 0.6)
+            elif letter in "AB":
+                canvas.square("via4", *via4, 0.8)
+                risers.append((top, middle_x, middle_y, r))
             else:
                 canvas.square("via4", *via4, 0.8)
-                top_straps.setdefault((top, via4[1]), []).append(middle_x)
+                side = "left" if middle_x < columns * PITCH / 2 else "right"
+                side_straps.setdefault((top, via4[1], side), []).append(middle_x)
 
             # bottom plate down to its strap, from the sheet's margin because no via2 may sit under the capm
             x, y = x1 + SHEET - 0.2, middle_y + BOTTOM_OFFSET[bottom]
@@ -182,7 +189,7 @@ def draw_array(canvas):
         plates += box(-SHEET, y - GRID / 2, columns * PITCH - (PITCH - UNIT) + SHEET, y + GRID / 2)
     plates.merge()
     canvas.region("met4", plates)
-    return top_straps, bottom_straps
+    return risers, side_straps, bottom_straps
 
 
 def draw_switch(canvas, device, x0, y0, stubs):
@@ -227,16 +234,16 @@ def main(gds="build/layout/sc_network.gds", schematic="ip/sc_network.spice"):
     canvas.index.update({name: canvas.layout.layer(*number) for name, number in EXTRA_LAYERS.items()})
 
     # capacitor array
-    top_straps, bottom_straps = draw_array(canvas)
+    risers, side_straps, bottom_straps = draw_array(canvas)
     array_right = len(UNITS[0]) * PITCH - (PITCH - UNIT)
 
     # track heights below the array
     # The bottom plates' tracks run nearest the array, so that the top plates' stubs from the switches stay short
     # and cross none of them.
     bottom_y = {net: FIRST_BOTTOM_TRACK - k * BOTTOM_PITCH for k, net in enumerate(BOTTOM_TRACKS)}
-    first_top = bottom_y[BOTTOM_TRACKS[-1]] - 2.5
-    top_y = {net: first_top - k * TOP_PITCH for k, net in enumerate(TOP_TRACKS)}
-    ring_top = top_y[TOP_TRACKS[-1]] - STRAP5 / 2 - ROW_GAP
+    first_top = bottom_y[BOTTOM_TRACKS[-1]] - 2.0
+    top_y = {net: first_top - k * TOP_PITCH - (k >= 2) * TOP_PITCH for k, net in enumerate(TOP_TRACKS)}
+    ring_top = top_y[TOP_TRACKS[-1]] - WIDE / 2 - ROW_GAP
     tallest = max(device[1] for device in {**PMOS, **NMOS}.values())
     row_y = ring_top - RING_TAP - RING_MARGIN - tallest
     ring_bottom = row_y - HEAD - RING_MARGIN - RING_TAP
@@ -279,7 +286,7 @@ def main(gds="build/layout/sc_network.gds", schematic="ip/sc_network.spice"):
             y = top_y.get(net, bottom_y.get(net))
             if net in top_y:
                 drop(canvas, x, y, "met4")
-                stacks.append((net, x, y))
+                stacks.append((net, x))
             else:
                 via1(canvas, x, y)
             vias.append((x, y))
@@ -310,23 +317,44 @@ def main(gds="build/layout/sc_network.gds", schematic="ip/sc_network.spice"):
         width = 0.115 if half == PAD else half
         canvas.box("met1", x - width, low, x + width, high)
 
-    # top-plate straps left to their met4 trunks, and the trunks down to the met5 tracks
-    top_x = {net: -SHEET - 2.2 - k * TOP_TRUNK_PITCH for k, net in enumerate(TOP_TRUNKS)}
-    for (net, y), xs in top_straps.items():
-        canvas.box("met5", top_x[net] - STRAP5 / 2, y - STRAP5 / 2, max(xs) + STRAP5 / 2, y + STRAP5 / 2)
-        canvas.square("via4", top_x[net], y, 0.8)
-    for net, x in top_x.items():
-        top = max(y for (name, y) in top_straps if name == net)
-        canvas.box("met4", x - TOP_TRUNK_WIDTH / 2, top_y[net] - 0.6, x + TOP_TRUNK_WIDTH / 2, top + 0.6)
-        canvas.square("via4", x, top_y[net], 0.8)
-    for net, x, y in stacks:
-        canvas.square("met4", x, y, 1.2)
+    # C2 and Cv straps sideways to their met3 trunks, and the trunks down to their tracks
+    array_top = len(UNITS) * PITCH - (PITCH - UNIT)
+    reach = {net: [x for name, x in stacks if name == net] for net in TOP_TRACKS}
+    side_x = {}
+    for k, net in enumerate(SIDE_TRUNKS):
+        side_x[(net, "left")] = -SHEET - 2.2 - k * TRUNK_PITCH
+        side_x[(net, "right")] = bottom_x[BOTTOM_TRUNKS[-1]] + 2.0 + k * TRUNK_PITCH
+    for (net, y, side), xs in side_straps.items():
+        x = side_x[(net, side)]
+        canvas.box("met5", min(xs + [x]) - STRAP5 / 2, y - STRAP5 / 2, max(xs + [x]) + STRAP5 / 2, y + STRAP5 / 2)
         canvas.square("via4", x, y, 0.8)
+        canvas.square("met4", x, y, WIDE)
+        canvas.square("via3", x, y, 0.2)
+    for (net, side), x in side_x.items():
+        top = max(y for (name, y, where) in side_straps if (name, where) == (net, side))
+        canvas.box("met3", x - WIDE / 2, top_y[net] - WIDE / 2, x + WIDE / 2, top + WIDE / 2)
+        canvas.square("via3", x, top_y[net], 0.2)
+        reach[net].append(x)
 
-    # plate tracks on met5, the others on met2
+    # C1 and C3 units of the lower row straight down to their tracks, of the upper row up to collectors above the
+    # array, and the collectors round the left side on met4 trunks
+    collector_y = {net: array_top + 1.5 + 0.4 + WIDE / 2 + k * COLLECTOR_PITCH for k, net in enumerate(FAR_TRUNKS)}
+    far_x = {net: side_x[(SIDE_TRUNKS[-1], "left")] - (k + 1) * TRUNK_PITCH for k, net in enumerate(FAR_TRUNKS)}
+    for net, x, y, r in risers:
+        end = top_y[net] if r == 1 else collector_y[net]
+        canvas.box("met5", x - STRAP5 / 2, min(y, end) - STRAP5 / 2, x + STRAP5 / 2, max(y, end) + STRAP5 / 2)
+        canvas.square("via4", x, end, 0.8)
+        if r == 1:
+            reach[net].append(x)
+    for net, y in collector_y.items():
+        xs = [x for name, x, _, r in risers if name == net and r != 1]
+        canvas.box("met4", far_x[net] - WIDE / 2, y - WIDE / 2, max(xs) + WIDE / 2, y + WIDE / 2)
+        canvas.box("met4", far_x[net] - WIDE / 2, top_y[net] - WIDE / 2, far_x[net] + WIDE / 2, y + WIDE / 2)
+        reach[net].append(far_x[net])
+
+    # plate tracks on met4, the others on met2
     for net, y in top_y.items():
-        xs = [top_x[net]] + [x for name, x, _ in stacks if name == net]
-        canvas.box("met5", min(xs) - STRAP5 / 2, y - STRAP5 / 2, max(xs) + STRAP5 / 2, y + STRAP5 / 2)
+        canvas.box("met4", min(reach[net]) - WIDE / 2, y - WIDE / 2, max(reach[net]) + WIDE / 2, y + WIDE / 2)
     for net, y in {**bottom_y, **bus_y}.items():
         xs = [x for name, x, *_ in verticals if name == net]
         if net in bottom_x:
@@ -335,7 +363,7 @@ def main(gds="build/layout/sc_network.gds", schematic="ip/sc_network.spice"):
 
     # port and net labels
     for net, y in top_y.items():
-        canvas.label("met5", net, top_x[net], y)
+        canvas.label("met4", net, min(reach[net]), y)
     for net, y in {**bottom_y, **bus_y}.items():
         xs = [x for name, x, *_ in verticals if name == net]
         canvas.label("met2", net, (min(xs) + max(xs)) / 2, y)
