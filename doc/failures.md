@@ -379,15 +379,26 @@ capacitors' bottom plates through the gaps (1.1 fF from c1t to c3b). The network
 and the settle bench's end-step error went from -0.067 to -0.363 mV at tt against at most 0.25 mV, because that
 row compares a 0.5 V step with charge balance and so holds the ratio (C1 + C3)/(C2 + C3) to about 0.02%.
 
-Every unit is now drawn alike. Its met4 plate covers its met3 sheet, one via4 takes it to a met5 strap and one
-via2 takes the sheet to a met2 strap, each at its net's height in the row, and a met4 grid on vss fills every
-gap, so a top plate sees only its own sheet, the grid and other top plates. The bottom plates' tracks run
-nearest the array, so the top plates' stubs from the switches stay short. Extracted, the units carry 10.22 to
-10.26 fF of fringe each, and the end-step error is +0.002 mV at tt and -0.115 mV at ss_hot (signoff sim of
-settle at commit aea1433 with the network, bias and op-amp extracted, against -0.064 and -0.161 mV in the CI run
-of eb7050c). The grid adds about 80 fF from vg to vss, and with the extracted bottom plates the settling time
-rises from 1.985 to 2.081 us at ss_hot.
+Every unit is now drawn alike. Its met4 plate covers its met3 sheet, one via4 takes it to met5 and one via2 takes
+the sheet to a met2 strap at its net's height in the row, and a met4 grid on vss fills every gap, so a top plate
+sees only its own sheet, the grid and other top plates. The bottom plates' tracks run nearest the array, so the
+top plates' stubs from the switches stay short. The units then carry 10.22 to 10.27 fF of fringe each.
 
-The second drawing failed DRC twice on the way: the grid stood 0.3 um from the plates where metal wider than
-3 um needs 0.4 um, and the via2 sat under the capm, which may not cover a via2. The grid is 1.2 um wide, and the
-via2 sits in the sheet's margin beside the capm.
+On the way, the grid stood 0.3 um from the plates where metal wider than 3 um needs 0.4 um, and the via2 sat under
+the capm, which may not cover a via2. The grid is 1.2 um wide, and the via2 sits in the sheet's margin.
+
+## Held output moved by top-plate coupling
+
+With every unit alike but C1 and C3 in four rows, the inner rows' units could leave the array only over other
+capacitors, and met5 straps of vg and cvt ran over C1's and C3's units. Extracted, c1t coupled 33 fF to vg. When
+the input moves at the end of phase 1, the floating c1t moves with it in a held phase 2 (73 mV in the modes
+bench at ss_hot), and that coupling moved the first held sample by about 1 mV, so the CI run of commit e7e0f9d failed
+the modes row at ss_hot, ss_cold and fs_hot (held output moved 1.4 to 1.7 mV against at most 1 mV).
+
+C1 and C3 now sit in a checkerboard of two rows, so every unit touches a dummy row. The lower row's units leave
+straight down on met5 to their tracks and the upper row's up to collectors above the array, while C2 and Cv
+leave sideways over Cv and the dummies. c1t and c3t each couple under 1 fF to vg, and at ss_hot the held output
+moves -0.03 and +0.05 mV, the end-step error is -0.070 mV and the settling time 2.104 us (signoff sim of modes and
+settle at commit 12395a8, with the network, bias and op-amp extracted; the CI run of eb7050c gave -0.161 mV and
+1.985 us). The grid adds about 90 fF from vg to vss, which with the extracted bottom plates slows the settling
+by about 6%.
