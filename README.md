@@ -25,7 +25,7 @@ and the controller is synthesisable SystemVerilog.
                                                          test_mux ─ R_iso ─ test_pin (100 pF)
   clk ────────────── clock_gen ── φ1 φ1e φ2 φ2e, input select, re-timed mode lines
   test_en, mode_in ─ mode_control ── hold, ref_en, ref_sel, mux_en
-  bias (beta multiplier, start-up) ── ibias to the op-amp
+  bias (beta multiplier, start-up) ── ibias to the op-amp, ibias2 unused (for a second op-amp)
 ```
 
 The output follows
@@ -84,8 +84,8 @@ common-centroid PMOS pair over LVT NMOS mirror loads, a non-inverting second sta
 and writes `design/opamp_sizing.md`. The built op-amp keeps the solver's GBW and spends its current on noise
 and headroom. Stage 1 runs at 38 uA with Cc1 at 16 pF, its loads at about 1.26 um of width per uA (gm/ID near
 8) so that they add little to the pair's noise, and the pair keeps its gate area at a shorter L, which holds
-the feedback factor in phase 2 at 0.607 at tt (0.597 to 0.616 over the CI corners, model bench in the CI run
-of 359ee5c) and leaves the tail its headroom. Stage 2 runs at 15 uA with Cc2 at 5 pF. The
+the feedback factor in phase 2 at 0.580 at tt (0.568 to 0.591 over the CI corners with the network and bias
+extracted, model bench in the CI run of c9502e4) and leaves the tail its headroom. Stage 2 runs at 15 uA with Cc2 at 5 pF. The
 pbias family (the reference diode, the tail and the output PMOS) runs at 0.21 uA per um of width at L 2, so
 every current source, xm5, the mirrors and the pair keep at least 50 mV over vdsat at 1.62 V (headroom row).
 
@@ -137,56 +137,57 @@ window is 0.13 to 0.29 ns (`signoff sim benches/crossings.toml retime_hold` at c
 ## Results
 
 The table below is `build/signoff/sc_filter/spec/table.md` from the CI run (`.ci/run` on a clean clone with an
-empty HOME, 1,295 s) of commit 359ee5c, with its Status column reworded to say what was simulated. Every bench of
-the filter simulates the C-only extraction of the drawn op-amp core, and the other blocks as schematics with
-estimated wire loads. Signoff's own status reads "on the schematic" for all of them, because the configuration
-mixes the two. The clock generator's rows involve no op-amp, the controller's rows come from Icarus and the stock
-flow, and the model's rows compare the model with the extracted op-amp at the same corner. The op-amp alone is
-signed off in `signoff/opamp.toml`, with zero DRC errors in KLayout and Magic, an LVS match and an extracted phase
-margin of 62.2 degrees at worst (fs_hot). Both configurations ended SIGNOFF PASS in that run, and all eight fault
-entries were caught. They plant six faults: four in the op-amp's circuit, one in its layout and one in the
-controller. Two of the circuit faults are judged on both the settling and the model rows. A starved class-AB
-stage 3 (xm10 at a third of its width) moves the model's falling slew rate, and a class-AB gate resistor returned
-to the filtered bias line leaves a slow tail that the model does not see. The core takes 32,863 um² and its
-extraction adds 2,625 fF of wiring capacitance (`doc/opamp_layout.png`, drawn by `layout/opamp.py`). The noise
-estimate is a stretch row and stays listed in `signoff/pending` with its figures. `doc/datasheet.md` gives the
-same results for users.
+empty HOME, 1,572 s) of commit c9502e4, with its Status column reworded to say what was simulated. Every bench of
+the filter simulates the C-only extractions of the drawn op-amp core, capacitor network and bias together, and
+the clock generator, test mux and top-level wiring as schematics with estimated wire loads. Signoff's own status
+reads "on the schematic" for the rows whose benches include those schematics. The clock generator's rows involve
+no drawn block, the controller's rows come from Icarus and the stock flow, and the model's rows compare the model
+with the extracted blocks at the same corner. All four configurations ended SIGNOFF PASS in that run, and all ten
+fault entries were caught. They plant eight faults: four in the op-amp's circuit, one in each drawn layout and
+one in the controller. Two of the circuit faults are judged on both the settling and the model rows. A starved
+class-AB stage 3 (xm10 at a third of its width) moves the model's falling slew rate, and a class-AB gate resistor
+returned to the filtered bias line leaves a slow tail that the model does not see. The noise estimate is a
+stretch row and stays listed in `signoff/pending` with its figures. `doc/datasheet.md` gives the same results for
+users.
 
-Against the CI run of commit bc77510, before the op-amp's third revision, the output noise fell from 148.8 to
-198.2 uVrms over the corners to 109.2 to 146.2 uVrms, and the power rose from 194.0 to 213.7 uW. The worst
-settling moved from 1.978 to 1.985 us, and over the 40 mismatch runs from 2.075 to 2.082 us. The least phase
-margin fell from 66.1 to 62.2 degrees (65.8 to 61.8 with the test pin), and the least gain margin, printed for
-the first time, is 7.4 dB (7.5 dB with the test pin), both at ff_cold. The offset's mean and three sigma went
-from 4.08 to 2.98 mV at worst, the output's DC error on the nominal die from 1.25 to 1.56 mV to 0.51 to 0.84 mV,
-and over the mismatch runs from −4.65 to +7.66 mV to −5.06 to +6.31 mV. The op-amp's start-up reaches its 1%
-window 12.7 to 16.3 us after the ramp starts (12.7 to 16.6 us before), and every current source, xm5, the
-mirrors and the pair keep at least 119.5 mV over vdsat at the CI corners (the tail had −20.3 mV at fs_hot before).
+Against the CI run of commit 359ee5c, which simulated the network and the bias as schematics with estimated wire
+and plate loads, the worst settling moved from 1.985 to 2.104 us (ss_hot) and over the 40 mismatch runs from
+2.082 to 2.227 us, because the extraction adds about 110 fF from vg to vss (mostly the vss grid between the
+capacitor units) and the bottom plates' real parasitics. The corner frequency moved from 9.958 to 9.959 kHz. The
+output's DC error on the nominal die went from 0.51 to 0.84 mV to 0.58 to 0.83 mV, and over the mismatch runs from
+−5.06 to +6.31 mV to −4.87 to +5.74 mV. The step-dependent end error went from −0.161 to −0.022 mV to −0.070 to
++0.099 mV. The output noise went from 109.2 to 146.2 uVrms to 108.8 to 147.4 uVrms, and the power from 213.7 to
+214.6 uW. The transistor THD of the 1 kHz tone went from −83.5 to −77.5 dBc at worst (fs_hot), against −66 dBc,
+and the model's settling error from −10.6 to −12.5% (fs_hot), against 15%. The bias start-up moved from 10.55 to
+11.89 us (ss_cold) and the op-amp's from 16.3 to 17.0 us (ss_hot), against 20 us, because the second output leg
+doubles the gates on the bias core's nb node. The offset's mean and three sigma went from 2.98 to 2.62 mV. The
+phase and gain margins, the test-pin error and the headroom moved by under 0.5% of their figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 0.05% settling of a 0.65 V to 1.15 V output step into 10 pF, integrate-phase feedback | at most 2.5 | 1.985 | us | ss_hot | 1.1292 | 1.985 | met, op-amp extracted |
-| 0.05% settling, every one of 40 fixed-seed mismatch runs | at most 2.5 | 2.0823 | us | ss_hot sample 26 | 1.9006 | 2.0823 | met, op-amp extracted |
-| open-loop DC gain | at least 80 | 114.72 | dB | fs_hot | 114.72 | 120.07 | met, op-amp extracted |
-| phase margin in unity gain with 10 pF | at least 55 | 62.18 | deg | fs_hot | 62.18 | 67.189 | met, op-amp extracted |
-| phase margin in unity gain with 10 pF and the test-pin network attached | at least 55 | 61.807 | deg | fs_hot | 61.807 | 66.861 | met, op-amp extracted |
-| untrimmed input offset, mean magnitude plus three sigma of 40 runs | at least -10, at most 10 | 2.9822 | mV | ss_hot, 3sigma of 40 samples | -2.2952 | 2.9822 | met, op-amp extracted |
-| bias start-up after a 10 us supply ramp | at most 20 | 10.55 | us | ss_cold | 10.33 | 10.55 | met, op-amp extracted |
-| corner frequency from a tone's gain | at least 9.6, at most 10.4 | 9.9577 | kHz | tt | 9.9577 | 9.9577 | met, op-amp extracted |
-| gain of a 1 kHz, 0.5 Vpp tone over two periods against the ideal filter | at least -1, at most 1 | 0.010945 | % | ff_cold | 0.0044653 | 0.010945 | met, op-amp extracted |
-| settled test-pin voltage against the output node in buffer mode | at least -1, at most 1 | -0.261 | mV | ff_cold | -0.261 | -0.163 | met, op-amp extracted |
-| supply power while filtering | at most 220 | 213.71 | uW | tt | 213.71 | 213.71 | met, op-amp extracted |
-| checks failed while the whole filter is loaded serially with each of its four modes | at most 0 | 0 |  | tt | 0 | 0 | met, op-amp extracted |
-| model's settling time against the transistors' at the same corner | at least -15, at most 15 | -10.596 | % | fs_hot | -10.596 | -3.4567 | met, op-amp extracted |
-| THD of 0.6 Vpp at 1 kHz over 4096 samples, from the model | at most -66 | -85.616 | dBc | ss_cold | -96.782 | -85.616 | met, op-amp extracted (stretch) |
-| integrated output noise, estimated from .noise plus kT/C | at most 120 | 146.23 | uV | fs_hot | 109.22 | 146.23 | missed, op-amp extracted (stretch) |
+| 0.05% settling of a 0.65 V to 1.15 V output step into 10 pF, integrate-phase feedback | at most 2.5 | 2.1035 | us | ss_hot | 1.2008 | 2.1035 | met, drawn blocks extracted |
+| 0.05% settling, every one of 40 fixed-seed mismatch runs | at most 2.5 | 2.2268 | us | ss_hot sample 11 | 2.0008 | 2.2268 | met, drawn blocks extracted |
+| open-loop DC gain | at least 80 | 114.66 | dB | fs_hot | 114.66 | 120.07 | met, drawn blocks extracted |
+| phase margin in unity gain with 10 pF | at least 55 | 62.174 | deg | fs_hot | 62.174 | 67.19 | met, drawn blocks extracted |
+| phase margin in unity gain with 10 pF and the test-pin network attached | at least 55 | 61.802 | deg | fs_hot | 61.802 | 66.863 | met, drawn blocks extracted |
+| untrimmed input offset, mean magnitude plus three sigma of 40 runs | at least -10, at most 10 | 2.6188 | mV | ss_hot, 3sigma of 40 samples | -2.5403 | 2.6188 | met, drawn blocks extracted |
+| bias start-up after a 10 us supply ramp | at most 20 | 11.89 | us | ss_cold | 10.455 | 11.89 | met, drawn blocks extracted |
+| corner frequency from a tone's gain | at least 9.6, at most 10.4 | 9.9587 | kHz | tt | 9.9587 | 9.9587 | met, drawn blocks extracted |
+| gain of a 1 kHz, 0.5 Vpp tone over two periods against the ideal filter | at least -1, at most 1 | 0.043159 | % | fs_hot | 0.020083 | 0.043159 | met, drawn blocks extracted |
+| settled test-pin voltage against the output node in buffer mode | at least -1, at most 1 | -0.265 | mV | ff_cold | -0.265 | -0.168 | met, drawn blocks extracted |
+| supply power while filtering | at most 220 | 214.62 | uW | tt | 214.62 | 214.62 | met, drawn blocks extracted |
+| checks failed while the whole filter is loaded serially with each of its four modes | at most 0 | 0 |  | tt | 0 | 0 | met, drawn blocks extracted |
+| model's settling time against the transistors' at the same corner | at least -15, at most 15 | -12.48 | % | fs_hot | -12.48 | -3.746 | met, drawn blocks extracted |
+| THD of 0.6 Vpp at 1 kHz over 4096 samples, from the model | at most -66 | -85.162 | dBc | ss_cold | -103.89 | -85.162 | met, drawn blocks extracted (stretch) |
+| integrated output noise, estimated from .noise plus kT/C | at most 120 | 147.41 | uV | fs_hot | 108.83 | 147.41 | missed, drawn blocks extracted (stretch) |
 | failed checks of the controller's self-checking bench in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
 | controller outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
 | routing, DRC and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met, stock flow |
 | worst setup slack over the slow and fast corners | at least 0 | 4999.4 | ns | tt | 4999.4 | 4999.4 | met, stock flow |
 | worst hold slack over the slow and fast corners | at least 0 | 0.166 | ns | tt | 0.166 | 0.166 | met, stock flow |
-| change of the held output when the SAR reconnects its 10 pF in phase 1 from the far end of the output range | at most 1 | 0.007 | mV | ff_cold | 0.003 | 0.007 | met, op-amp extracted |
-| peak-to-peak output 6 us after a 10 mV unity-gain step with 10 pF, which an oscillating inner loop fails | at most 1 | 0.00031036 | mV | ss_hot | 0.00013428 | 0.00031036 | met, op-amp extracted |
-| the same step with the test-pin network attached | at most 1 | 0.00032984 | mV | ss_hot | 0.00010343 | 0.00032984 | met, op-amp extracted |
+| change of the held output when the SAR reconnects its 10 pF in phase 1 from the far end of the output range | at most 1 | 0.007 | mV | ff_cold | 0.002 | 0.007 | met, drawn blocks extracted |
+| peak-to-peak output 6 us after a 10 mV unity-gain step with 10 pF, which an oscillating inner loop fails | at most 1 | 0.00031041 | mV | ss_hot | 0.00013413 | 0.00031041 | met, drawn blocks extracted |
+| the same step with the test-pin network attached | at most 1 | 0.00032976 | mV | ss_hot | 0.00010355 | 0.00032976 | met, drawn blocks extracted |
 | least lead of an early phase over its late phase, over every edge | at least 5 | 7.3293 | ns | ff_cold | 7.3293 | 25.719 | met on the schematic |
 | least non-overlap between the two phase families, over every edge | at least 5 | 7.6718 | ns | ff_cold | 7.6718 | 29.678 | met on the schematic |
 | highest phase-2 level while hold is set, from the edge that enters hold to the half period after its release | at most 0.2 | 0.010534 | V | ss_cold | 0.0010223 | 0.010534 | met on the schematic |
@@ -194,27 +195,52 @@ mirrors and the pair keep at least 119.5 mV over vdsat at the CI corners (the ta
 | largest non-overlap between the two phase families | at most 100 | 32.887 | ns | ss_cold | 8.3827 | 32.887 | met on the schematic |
 | highest level on an input-select line that must stay off while the references swap | at most 0.2 | 0.011304 | V | ff_cold | 0.0074573 | 0.011304 | met on the schematic |
 | shortest phase-2 pulse, which the settling budget needs whole | at least 4500 | 4935.7 | ns | ss_hot | 4935.7 | 4982.3 | met on the schematic |
-| first sample after buffer and hold modes, against charge balance on the held output | at least -5, at most 5 | 0.86422 | mV | ff_cold | 0.33789 | 0.86422 | met, op-amp extracted |
-| checks failed while the whole filter is loaded serially with each of its four modes, at every corner | at most 0 | 0 |  | tt | 0 | 0 | met, op-amp extracted |
+| first sample after buffer and hold modes, against charge balance on the held output | at least -5, at most 5 | 0.71304 | mV | ff_cold | 0.24555 | 0.71304 | met, drawn blocks extracted |
+| checks failed while the whole filter is loaded serially with each of its four modes, at every corner | at most 0 | 0 |  | tt | 0 | 0 | met, drawn blocks extracted |
 | clock generator's average supply current over three periods of normal operation, which off-state leakage would raise | at most 1 | 0.24832 | uA | fs_hot | 0.1028 | 0.24832 | met on the schematic |
-| largest walk of the held output over 40 periods in hold and in buffer mode, with the SAR reconnecting every period from the far end of the output range or from the held level | at most 1 | 0.224 | mV | ss_hot | 0.07 | 0.224 | met, op-amp extracted |
-| THD of the transistor filter's samples of a 1 kHz, 0.5 Vpp tone over two periods | at most -66 | -83.453 | dBc | ss_cold | -95.01 | -83.453 | met, op-amp extracted |
-| DC level of the tone's samples against the input's 0.9 V | at least -5, at most 5 | 0.83833 | mV | ff_cold | 0.52225 | 0.83833 | met, op-amp extracted |
-| settled output against a 0.9 V DC input | at least -20, at most 20 | 0.82878 | mV | ff_cold | 0.50725 | 0.82878 | met, op-amp extracted |
-| settled output against a 0.9 V DC input, mean plus and minus three sigma of 40 runs | at least -20, at most 20 | 6.3068 | mV | ss_hot, 3sigma of 40 samples | -5.0588 | 6.3068 | met, op-amp extracted |
-| end error of the rising step against charge balance, less that of the falling step | at least -0.25, at most 0.25 | -0.16111 | mV | ss_hot | -0.16111 | -0.021655 | met, op-amp extracted |
+| largest walk of the held output over 40 periods in hold and in buffer mode, with the SAR reconnecting every period from the far end of the output range or from the held level | at most 1 | 0.125 | mV | ff_cold | 0.032 | 0.125 | met, drawn blocks extracted |
+| THD of the transistor filter's samples of a 1 kHz, 0.5 Vpp tone over two periods | at most -66 | -77.529 | dBc | fs_hot | -97.981 | -77.529 | met, drawn blocks extracted |
+| DC level of the tone's samples against the input's 0.9 V | at least -5, at most 5 | 0.83427 | mV | ff_cold | 0.59793 | 0.83427 | met, drawn blocks extracted |
+| settled output against a 0.9 V DC input | at least -20, at most 20 | 0.83098 | mV | ff_cold | 0.5842 | 0.83098 | met, drawn blocks extracted |
+| settled output against a 0.9 V DC input, mean plus and minus three sigma of 40 runs | at least -20, at most 20 | 5.7377 | mV | ss_hot, 3sigma of 40 samples | -4.8671 | 5.7377 | met, drawn blocks extracted |
+| end error of the rising step against charge balance, less that of the falling step | at least -0.25, at most 0.25 | 0.0993 | mV | ff_cold | -0.070209 | 0.0993 | met, drawn blocks extracted |
 | thermal noise density of a lone res_high_po against sqrt(4kTR), which a noiseless resistor model fails | at least 0.8, at most 1.25 | 1 |  | tt | 1 | 1 | met, kit resistor alone |
 | latest hold-line change after a rising clk edge that the clock generator still takes at that edge, on a 100 ps vernier, which the controller's minimum output delay of 0.5 ns must clear | at most 0.4 | 0.295 | ns | ss_cold | 0.1223 | 0.295 | met on the schematic |
-| op-amp supply current within 1% of its final value after a 10 us supply ramp, which a slow filter on a bias line would delay | at most 20 | 16.324 | us | ss_hot | 12.733 | 16.324 | met, op-amp extracted |
-| least drain-source voltage over vdsat of the op-amp's current sources, stage 2's input, mirrors and pair, with out at 0.65 V and at 1.15 V | at least 50 | 119.5 | mV | ss_cold | 119.5 | 356 | met, op-amp extracted |
-| gain margin in unity gain with 10 pF, over the output range | at least 6 | 7.3705 | dB | ff_cold | 7.3705 | 8.6268 | met, op-amp extracted |
-| the same gain margin with the test-pin network attached | at least 6 | 7.5156 | dB | ff_cold | 7.5156 | 8.7552 | met, op-amp extracted |
+| op-amp supply current within 1% of its final value after a 10 us supply ramp, which a slow filter on a bias line would delay | at most 20 | 16.962 | us | ss_hot | 13.153 | 16.962 | met, drawn blocks extracted |
+| least drain-source voltage over vdsat of the op-amp's current sources, stage 2's input, mirrors and pair, with out at 0.65 V and at 1.15 V | at least 50 | 119.2 | mV | ss_cold | 119.2 | 355.1 | met, drawn blocks extracted |
+| gain margin in unity gain with 10 pF, over the output range | at least 6 | 7.3781 | dB | ff_cold | 7.3781 | 8.6309 | met, drawn blocks extracted |
+| the same gain margin with the test-pin network attached | at least 6 | 7.5226 | dB | ff_cold | 7.5226 | 8.7589 | met, drawn blocks extracted |
 
 `make crossings` ran each block's shortest bench, the hold walk and the headroom bench at seven crossings of the
 ranges at commit 3e6fa79 (`doc/crossings.md`). Every row holds there except the step-dependent end error, which
 reaches -0.73 to -0.86 mV at 85 C and 1.62 V with fast PMOS (ff and sf), and stays listed in `signoff/pending`.
 The least headroom there is 78 mV (ss 85 C 1.62 V with low R and C), the least gain margin 7.4 dB (ff 85 C
 1.62 V), and the largest hold walk 0.63 mV at sf 85 C 1.62 V.
+
+## Layout
+
+Three blocks are drawn, each by one short klayout.db script in `layout/`, and each has a sign-off configuration
+of kind analog with zero DRC errors in KLayout and Magic, an LVS match in Netgen, the C-only extraction, one row
+on the block alone and one planted layout fault that LVS catches. The figures are from the CI run of commit
+c9502e4.
+
+| Block | Script | Area | Extracted wiring | Row | Figure |
+|---|---|---|---|---|---|
+| op-amp core | `layout/opamp.py` | 32,863 um² | 2,625 fF | phase margin in unity gain with 10 pF, at least 55 degrees | 62.2 degrees (fs_hot) |
+| capacitor network | `layout/sc_network.py` | 28,265 um² | 1,478 fF | DC gain and sampled pole with an ideal amplifier, within 0.1% of 1 and 12/22 | +0.036% and +0.038% (ff_cold) |
+| bias | `layout/bias.py` | 3,344 um² | 225 fF | ibias at tt within 1% of the schematic's 5.048 uA | 5.070 uA |
+
+The capacitor network (`doc/sc_network_layout.png`) has every 0.2 pF unit drawn alike, with its met4 plate over
+its met3 sheet, one via to its top-plate wire and one to its bottom-plate strap, and a met4 grid on vss in every
+gap, so that the ratios stay those of the unit counts to about 0.02%, which the settle bench's end-step row needs.
+C1 and C3 sit in a checkerboard of two rows with C2 and then Cv in mirror image either side and a ring of dummies,
+and C1's and C3's top plates leave over the dummies alone, so that a floating c1t couples under 1 fF to vg. The
+switches sit in a row below with one bus a phase. The bias (`doc/bias_layout.png`) has its K = 4 core in a
+common centroid, its six degeneration segments in one row with a dummy at each end, the start-up chain, and its
+two output sinks interleaved. Its second output, ibias2, is for a second op-amp; the filter ties it to vss, where
+it draws nothing. The extracted ibias is 0.43% above the schematic's because the mirror is drawn in halves, which
+fall in another model bin. The op-amp core is in `doc/opamp_layout.png`. The clock generator and the test mux are
+not drawn.
 
 ## Use
 
@@ -224,13 +250,14 @@ corner, and prints its corner frequency and 1 kHz gain. The second passes the te
     make filter
     make test
 
-`make test` runs the Python tests and then `signoff run` on both configurations. `signoff/opamp.toml` checks the
-drawn op-amp core (DRC in KLayout and Magic, LVS in netgen, the C-only extraction) and its extracted phase margin.
-`signoff/sc_filter.toml` runs every bench at every corner with the op-amp extracted and holds each figure to its
-limit. The sign-off command `signoff` is a required tool. Only a run whose
+`make test` runs the Python tests and then `signoff run` on every configuration. `signoff/opamp.toml`,
+`signoff/sc_network.toml` and `signoff/bias.toml` check the drawn blocks (see Layout below).
+`signoff/sc_filter.toml` runs every bench at every corner with the drawn blocks extracted and holds each figure to
+its limit. The sign-off command `signoff` is a required tool. Only a run whose
 last line is SIGNOFF PASS is signed off. Rows that are not met yet stand in `signoff/pending`, which `.ci/run`
 prints. `make sizing` prints the op-amp's sizing from the settling-time solver. `make layout` draws the op-amp
-core into `build/layout/opamp.gds`, and `make layout-picture` writes `doc/opamp_layout.png` from it. `make flow`
+core, the capacitor network and the bias into `build/layout/`, and `make layout-picture` writes their pictures in
+`doc/`. `make flow`
 runs the controller's flow alone. Longer runs stay outside CI and record their results: `make crossings`
 writes `doc/crossings.md`, `make droop` measures how fast a held output droops at 85 C, and `make response`
 runs the tone at seven frequencies at typical. `make long-tone` runs a 0.6 Vpp tone over 2000 samples at
@@ -250,12 +277,12 @@ first on the path, so the benches' Python scripts run there.
 | Path | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the top level `sc_filter.spice` |
-| `layout/` | the klayout.db script that draws the op-amp core, and the one that pictures it |
+| `layout/` | the klayout.db scripts that draw the op-amp core, the capacitor network and the bias, and the one that pictures a layout |
 | `rtl/` | the mode controller |
 | `benches/` | ngspice decks and the fragments they share (`*.inc`: the whole filter with its clock, the converting SAR, the tone record, the unity-gain loop), `sample_gain.py`, which fits the tone benches' samples, `crossings.py` with its configuration, the model bench and its decks, the noise bench and its per-device split, the long tone, and the controller's Icarus benches |
 | `model/` | the filter's behavioural model |
 | `flow/` | the controller's flow script, its ORFS configuration and constraints, and its report reader |
 | `design/` | the settling-time solver and the op-amp sizing table it generates |
-| `signoff/` | the two sign-off configurations, the locked rows and the pending list |
+| `signoff/` | the four sign-off configurations, the locked rows and the pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet with its plots and their script, the design review, the log of design failures, the crossings record and the layout picture |
+| `doc/` | the datasheet with its plots and their script, the design review, the log of design failures, the crossings record and the layout pictures |

@@ -80,37 +80,38 @@ and 0.63 mV at the crossings (`doc/crossings.md`), with the SAR reconnecting fro
 ## Electrical characteristics
 
 Over the five CI corners: typical (tt, 1.8 V, 27 C), ss at 1.62 V and 85 C and at 1.62 V and −40 C (both with
-high R and C), ff at 1.98 V and −40 C (low R and C), and fs at 1.62 V and 85 C. The op-amp core is simulated
-from its extracted layout and the other blocks from their schematics with estimated wire loads. The SAR's
-10 pF is on out and the tester's 100 pF on the test pin. Figures are from the CI run of commit 359ee5c, and the table was printed from its
+high R and C), ff at 1.98 V and −40 C (low R and C), and fs at 1.62 V and 85 C. The op-amp core, the capacitor
+network and the bias are simulated from their extracted layouts, and the clock generator and test mux from their
+schematics with estimated wire loads. The SAR's 10 pF is on out and the tester's 100 pF on the test pin. Figures
+are from the CI run of commit c9502e4, and the table was printed from its
 `spec/values.csv` by `doc/plot_datasheet.py --table`. Typical is tt.
 
 | Parameter | Conditions | Least | Typical | Greatest | Unit | Limit |
 |---|---|---|---|---|---|---|
-| Settling to 0.05%, 0.5 V step | 10 pF, integrate phase | 1.129 | 1.495 | 1.985 | us | at most 2.5 |
-| Settling, 40 mismatch runs | ss_hot | 1.901 |  | 2.082 | us | at most 2.5 |
+| Settling to 0.05%, 0.5 V step | 10 pF, integrate phase | 1.201 | 1.587 | 2.104 | us | at most 2.5 |
+| Settling, 40 mismatch runs | ss_hot | 2.001 |  | 2.227 | us | at most 2.5 |
 | Open-loop DC gain | out 0.65 V to 1.15 V, least | 114.7 | 117.9 | 120.1 | dB | at least 80 |
-| Phase margin | unity gain, 10 pF | 62.18 | 63.83 | 67.19 | deg | at least 55 |
-| Phase margin with the test pin | unity gain, 10 pF, 100 pF pin | 61.81 | 63.47 | 66.86 | deg | at least 55 |
-| Gain margin | unity gain, 10 pF | 7.37 | 8.044 | 8.627 | dB | at least 6 |
-| Gain margin with the test pin | unity gain, 10 pF, 100 pF pin | 7.516 | 8.179 | 8.755 | dB | at least 6 |
-| Op-amp headroom over vdsat, least | out 0.65 V and 1.15 V | 119.5 | 247.8 | 356 | mV | at least 50 |
-| Input offset, mean and 3 sigma | ss_hot, 40 runs | -2.295 |  | 2.982 | mV | -10 to 10 |
-| Bias start-up | 10 us supply ramp | 10.33 | 10.49 | 10.55 | us | at most 20 |
-| Op-amp start-up, supply current within 1% | 10 us supply ramp | 12.73 | 14.21 | 16.32 | us | at most 20 |
-| Corner frequency | from the 10 kHz tone's gain | 9.958 | 9.958 | 9.958 | kHz | 9.6 to 10.4 |
-| 1 kHz gain against ideal | 0.5 Vpp | 0.004465 | 0.008878 | 0.01094 | % | -1 to 1 |
-| THD of the 1 kHz tone | 0.5 Vpp, 200 samples | -95.01 | -91.22 | -83.45 | dBc | at most -66 |
-| Output DC level against input | 0.9 V input | 0.5223 | 0.679 | 0.8383 | mV | -5 to 5 |
-| Output DC level, mean and 3 sigma | ss_hot, 40 runs, 0.9 V input | -5.059 |  | 6.307 | mV | -20 to 20 |
-| Test pin against out | buffer mode, 100 pF, SAR converting | -0.261 | -0.237 | -0.163 | mV | -1 to 1 |
-| Held output walk | 40 periods, SAR back from either end | 0.07 | 0.174 | 0.224 | mV | at most 1 |
-| SAR reconnection kick | from the far end of the range | 0.003 | 0.006 | 0.007 | mV | at most 1 |
-| Supply power | filtering | 213.7 | 213.7 | 213.7 | uW | at most 220 |
+| Phase margin | unity gain, 10 pF | 62.17 | 63.83 | 67.19 | deg | at least 55 |
+| Phase margin with the test pin | unity gain, 10 pF, 100 pF pin | 61.8 | 63.47 | 66.86 | deg | at least 55 |
+| Gain margin | unity gain, 10 pF | 7.378 | 8.05 | 8.631 | dB | at least 6 |
+| Gain margin with the test pin | unity gain, 10 pF, 100 pF pin | 7.523 | 8.184 | 8.759 | dB | at least 6 |
+| Op-amp headroom over vdsat, least | out 0.65 V and 1.15 V | 119.2 | 247.1 | 355.1 | mV | at least 50 |
+| Input offset, mean and 3 sigma | ss_hot, 40 runs | -2.54 |  | 2.619 | mV | -10 to 10 |
+| Bias start-up | 10 us supply ramp | 10.46 | 10.57 | 11.89 | us | at most 20 |
+| Op-amp start-up, supply current within 1% | 10 us supply ramp | 13.15 | 14.76 | 16.96 | us | at most 20 |
+| Corner frequency | from the 10 kHz tone's gain | 9.959 | 9.959 | 9.959 | kHz | 9.6 to 10.4 |
+| 1 kHz gain against ideal | 0.5 Vpp | 0.02008 | 0.02853 | 0.04316 | % | -1 to 1 |
+| THD of the 1 kHz tone | 0.5 Vpp, 200 samples | -97.98 | -87.14 | -77.53 | dBc | at most -66 |
+| Output DC level against input | 0.9 V input | 0.5979 | 0.7056 | 0.8343 | mV | -5 to 5 |
+| Output DC level, mean and 3 sigma | ss_hot, 40 runs, 0.9 V input | -4.867 |  | 5.738 | mV | -20 to 20 |
+| Test pin against out | buffer mode, 100 pF, SAR converting | -0.265 | -0.242 | -0.168 | mV | -1 to 1 |
+| Held output walk | 40 periods, SAR back from either end | 0.032 | 0.084 | 0.125 | mV | at most 1 |
+| SAR reconnection kick | from the far end of the range | 0.002 | 0.006 | 0.007 | mV | at most 1 |
+| Supply power | filtering | 214.6 | 214.6 | 214.6 | uW | at most 220 |
 | Clock generator current | normal operation | 0.1028 | 0.1276 | 0.2483 | uA | at most 1 |
-| Model against transistors, settling | same corner | -10.6 | -5.244 | -3.457 | % | -15 to 15 |
-| THD from the model | 0.6 Vpp, 4096 samples | -96.78 | -96.57 | -85.62 | dBc | at most -66 |
-| Output noise estimate | .noise plus kT/C | 109.2 | 131.8 | 146.2 | uV | at most 120 |
+| Model against transistors, settling | same corner | -12.48 | -5.29 | -3.746 | % | -15 to 15 |
+| THD from the model | 0.6 Vpp, 4096 samples | -103.9 | -96.87 | -85.16 | dBc | at most -66 |
+| Output noise estimate | .noise plus kT/C | 108.8 | 131.2 | 147.4 | uV | at most 120 |
 
 The model's row compares its predicted settling time with the transistors' at the same corner. The model's
 THD and the noise estimate are stretch figures, not limits. The model's THD counts the op-amp's finite gain
@@ -120,8 +121,8 @@ at the same corner. The noise is an estimate from .noise in each phase plus the 
 ngspice has no periodic noise analysis.
 
 The output's DC level is vin plus twice the op-amp's offset plus the switches' charge, because C1 and C3 are
-both referenced to VSS. On the nominal die it is 0.51 to 0.84 mV above the input, and over the 40 mismatch runs
-at ss_hot its mean plus and minus three sigma spans −5.06 to +6.31 mV.
+both referenced to VSS. On the nominal die it is 0.60 to 0.83 mV above the input, and over the 40 mismatch runs
+at ss_hot its mean plus and minus three sigma spans −4.87 to +5.74 mV.
 
 ## Plots
 
@@ -146,26 +147,43 @@ Settling over the 40 mismatch runs at ss_hot:
 
 ## Layout
 
-The op-amp core is drawn (32,863 um², 2,625 fF of extracted wiring in `signoff run signoff/opamp.toml` at
-commit 2c7600c's tree) with a common-centroid input pair, MIM Miller capacitors, the class-AB stage's coupling
-capacitor and gate resistor, the power-on bypass, the bias-line filters' poly resistors with their NMOS and MIM
-capacitors, and guard rings. The MIM capacitors take about half of its area. It passes DRC in KLayout and Magic and LVS in Netgen, and every filter figure
-above uses its extraction. The capacitor arrays, switches, clock generator, bias and test mux are not drawn
-yet. The controller goes through the stock OpenROAD flow on `sky130_fd_sc_hd` with no routing, DRC or antenna
-violation and positive setup and hold slack at the slow and fast corners with a 5% derate.
+Three blocks are drawn, and every filter figure above uses their extractions. Each passes DRC in KLayout and
+Magic and LVS in Netgen (CI run of commit c9502e4).
+
+The op-amp core (32,863 um², 2,625 fF of extracted wiring) has a common-centroid input pair, MIM Miller
+capacitors, the class-AB stage's coupling capacitor and gate resistor, the power-on bypass, the bias-line
+filters' poly resistors with their NMOS and MIM capacitors, and guard rings. The MIM capacitors take about half
+of its area.
 
 ![op-amp layout](opamp_layout.png)
+
+The capacitor network (28,265 um², 1,478 fF) holds C1, C3, C2 and Cv as 0.2 pF units, C1 and C3 in a
+checkerboard of two rows with C2 and Cv in mirror image either side, inside a ring of dummies, with the switches
+in a row below. Every unit is drawn alike, and a grid on vss fills the gaps, so with an ideal amplifier the
+extracted network's DC gain is within 0.036% of one and its pole within 0.038% of 12/22.
+
+![capacitor network layout](sc_network_layout.png)
+
+The bias (3,344 um², 225 fF) has its K = 4 core in a common centroid, its degeneration resistor in six segments in
+one row with dummies, its start-up chain and two interleaved 5 uA outputs. The second output is for a second
+op-amp and is unused here. Extracted, it gives 5.070 uA at tt, 0.43% above its schematic.
+
+![bias layout](bias_layout.png)
+
+The clock generator and the test mux are not drawn. The controller goes through the stock OpenROAD flow on
+`sky130_fd_sc_hd` with no routing, DRC or antenna violation and positive setup and hold slack at the slow and fast
+corners with a 5% derate.
 
 ## Open items
 
 These are not met yet, and stand in `signoff/pending`:
 
-- The output noise estimate is 109 to 146 uVrms against the 120 uVrms aimed for. Stage 2 makes about half of
+- The output noise estimate is 109 to 147 uVrms against the 120 uVrms aimed for. Stage 2 makes about half of
   the held noise, and the arithmetic in `doc/failures.md` puts 120 uVrms at fs_hot at about 330 uW, over the
   220 uW row.
 - The step-dependent end error of the settle bench (own limit 0.25 mV) reaches −0.73 to −0.86 mV at ff and sf,
   85 C, 1.62 V, outside the CI corners (`doc/crossings.md`). A rising 0.5 V step then ends 0.17% short at
   those corners.
 
-The model predicts the settling time within 10.6% at every corner, against its 15% limit, but not within the 5%
-aimed for at ss_hot and fs_hot (−10.5% and −10.6%). Only the op-amp core is drawn.
+The model predicts the settling time within 12.5% at every corner, against its 15% limit, but not within the 5%
+aimed for at ss_hot and fs_hot.
