@@ -1,10 +1,9 @@
 # Beta-multiplier bias layout on sky130A, drawn with the op-amp core's primitives
-import re
 import sys
 from pathlib import Path
 
-from opamp import (FIRST_TRACK, RES_HEAD, RING_MARGIN, RING_TAP, TRACK_PITCH, TRUNK_PITCH, ISLAND_GAP, Canvas,
-                   column, draw_island, place_rows, ring, via1)
+from opamp import (FIRST_TRACK, RES_HEAD, RING_MARGIN, RING_TAP, TRACK_PITCH, TRUNK_PITCH, Canvas, check_sizes,
+                   column, draw_rows, place_rows, ring, via1)
 
 # Device sizes in um. They must agree with ip/bias.spice, which the script checks before it draws.
 DEVICES = {
@@ -32,17 +31,7 @@ LOCAL = {"nsu2", "nsu3"}
 
 
 def check_table(path):
-    netlist = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"(x\w+)\s.*sky130_fd_pr__(\w+)\s+w=([\d.]+)\s+l=([\d.]+)", line)
-        if match:
-            kind = match.group(2).replace("fet_01v8", "").replace("_", "")
-            netlist[match.group(1)] = (kind, float(match.group(3)), float(match.group(4)))
-    table = {**DEVICES, **RESISTORS}
-    stale = [f"{name} {table.get(name)} against {size}" for name, size in netlist.items() if table.get(name) != size]
-    stale += [f"{name} is not in {path}" for name in table if name not in netlist]
-    if stale:
-        sys.exit("size table differs from the schematic: " + "; ".join(stale))
+    check_sizes({**DEVICES, **RESISTORS}, path)
 
 
 def island(device, regions, gates, fingers=1):
@@ -115,17 +104,8 @@ def main(gds="build/layout/bias.gds", schematic="ip/bias.spice"):
     layout_rows = rows()
     rings = place_rows(layout_rows)
 
-    # devices
-    for row in layout_rows:
-        x = RING_TAP + RING_MARGIN + 0.5
-        for part in row["islands"]:
-            x = draw_island(canvas, part, x, row["y"], row["up"], row["stubs"]) + ISLAND_GAP
-        row["right"] = x - ISLAND_GAP
-    right = max(row["right"] for row in layout_rows) + 0.5 + RING_MARGIN + RING_TAP
-
-    # guard rings
-    for kind, (bottom, top, straps) in rings.items():
-        ring(canvas, kind, 0, bottom, right, top, straps)
+    # devices and guard rings
+    right = draw_rows(canvas, layout_rows, rings)
 
     # met1 stubs to one met2 track a net on each side of a row
     tracks = {}

@@ -111,20 +111,31 @@ LEAD_PITCH = 1.2
 LEAD_WIDTH = 0.8
 
 
-def check_table(path):
+def schematic_sizes(path):
+    """Each device's kind, W and L in a schematic."""
     netlist = {}
     for line in Path(path).read_text().splitlines():
         match = re.match(r"(x\w+)\s.*sky130_fd_pr__(\w+)\s+w=([\d.]+)\s+l=([\d.]+)", line)
         if match:
             kind = match.group(2).replace("fet_01v8", "").replace("_", "")
             netlist[match.group(1)] = (kind, float(match.group(3)), float(match.group(4)))
-    table = {name: device[:3] for name, device in DEVICES.items()}
-    table.update({name: ("capmimm31", cap[0], cap[1]) for name, cap in CAPS.items()})
-    table.update({name: ("reshighpo", res[0], res[1]) for name, res in RESISTORS.items()})
+    return netlist
+
+
+def check_sizes(table, path):
+    """Stop before drawing if a script's size table differs from the schematic."""
+    netlist = schematic_sizes(path)
     stale = [f"{name} {table.get(name)} against {size}" for name, size in netlist.items() if table.get(name) != size]
     stale += [f"{name} is not in {path}" for name in table if name not in netlist]
     if stale:
         sys.exit("size table differs from the schematic: " + "; ".join(stale))
+
+
+def check_table(path):
+    table = {name: device[:3] for name, device in DEVICES.items()}
+    table.update({name: ("capmimm31", cap[0], cap[1]) for name, cap in CAPS.items()})
+    table.update({name: ("reshighpo", res[0], res[1]) for name, res in RESISTORS.items()})
+    check_sizes(table, path)
 
 
 def snap(value):
@@ -241,6 +252,19 @@ def place_rows(rows):
 
 
 # shapes
+
+def draw_rows(canvas, rows, rings):
+    """Each row's islands left to right, and the guard rings round them; returns the rings' right edge."""
+    for row in rows:
+        x = RING_TAP + RING_MARGIN + 0.5
+        for island in row["islands"]:
+            x = draw_island(canvas, island, x, row["y"], row["up"], row["stubs"]) + ISLAND_GAP
+        row["right"] = x - ISLAND_GAP
+    right = max(row["right"] for row in rows) + 0.5 + RING_MARGIN + RING_TAP
+    for kind, (bottom, top, straps) in rings.items():
+        ring(canvas, kind, 0, bottom, right, top, straps)
+    return right
+
 
 def draw_island(canvas, island, x0, y0, up, stubs):
     width, length = island["width"], island["length"]
@@ -429,15 +453,7 @@ def main(gds="build/layout/opamp.gds", schematic="ip/opamp.spice"):
     rows = [dict(row, islands=build_islands(row), stubs=[]) for row in ROWS]
     rings = place_rows(rows)
 
-    # devices
-    for row in rows:
-        x = RING_TAP + RING_MARGIN + 0.5
-        for island in row["islands"]:
-            x = draw_island(canvas, island, x, row["y"], row["up"], row["stubs"]) + ISLAND_GAP
-        row["right"] = x - ISLAND_GAP
-    right = max(row["right"] for row in rows) + 0.5 + RING_MARGIN + RING_TAP
-    for kind, (bottom, top, straps) in rings.items():
-        ring(canvas, kind, 0, bottom, right, top, straps)
+    right = draw_rows(canvas, rows, rings)
 
     # met1 stubs from the devices to one met2 track a net on each side of a row
     tracks = {}

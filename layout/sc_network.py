@@ -1,11 +1,10 @@
 # Capacitor network layout on sky130A, drawn with plain klayout.db shapes
-import re
 import sys
 from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
-from opamp import Canvas, RING_MARGIN, RING_TAP, column, cut_array, drop, ring, via1
+from opamp import Canvas, RING_MARGIN, RING_TAP, check_sizes, column, cut_array, drop, ring, via1
 
 # Unit capacitors, top row first. A is C1, B is C3, F is C2, V is Cv and D a dummy.
 # C1 and C3 alternate in a checkerboard of two rows, so that every unit of either touches a dummy row and leaves
@@ -98,20 +97,11 @@ RAIL = 0.185
 
 
 def check_table(path):
-    netlist = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"(x\w+)\s.*sky130_fd_pr__(\w+)\s+w=([\d.]+)\s+l=([\d.]+)", line)
-        if match:
-            kind = match.group(2).replace("fet_01v8", "").replace("_", "")
-            netlist[match.group(1)] = (kind, float(match.group(3)), float(match.group(4)))
     table = {name: device[:3] for name, device in {**PMOS, **NMOS}.items()}
     counts = Counter("".join(UNITS))
     for letter, (prefix, *_) in PLATES.items():
         table.update({f"{prefix}_{k}": ("capmimm31", UNIT, UNIT) for k in range(counts[letter])})
-    stale = [f"{name} {table.get(name)} against {size}" for name, size in netlist.items() if table.get(name) != size]
-    stale += [f"{name} is not in {path}" for name in table if name not in netlist]
-    if stale:
-        sys.exit("size table differs from the schematic: " + "; ".join(stale))
+    check_sizes(table, path)
 
 
 def unit_box(c, r):
