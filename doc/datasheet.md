@@ -132,8 +132,8 @@ The rising step into 10 pF at the five corners, and its error against the 0.05% 
 
 ![settling](datasheet_settling.png)
 
-The gain of the samples against the ideal filter at typical, from `make response` at commit 6629d84, on the
-op-amp's first revision (the gain is set by the capacitor ratios, and `make response` was not run again):
+The gain of the samples against the ideal filter at typical, from `make response` at commit c9502e4, with the
+drawn op-amp, capacitor network and bias extracted:
 
 ![response](datasheet_response.png)
 
