@@ -64,20 +64,20 @@ def buffer_pin(phase2_error, phase1_error, drift=0.0, out=1.1):
 @pytest.mark.parametrize("phase2_mv", [-0.3, 0.45])
 def test_buffer_error_is_read_at_the_end_of_phase_2(tmp_path, phase2_mv):
     sources = {"out": [(0.0, 1.1), (200e-6, 1.1)], "test_pin": buffer_pin(phase2_mv * 1e-3, 0.6e-3)}
-    figures, log = run_measure(tmp_path, "buffer.sp", sources, 200e-6)
+    figures, log = run_measure(tmp_path, "buffer_mode.inc", sources, 200e-6)
     assert figures["error_mv"] == pytest.approx(phase2_mv, abs=1e-3), log
 
 
 def test_buffer_pin_still_moving_gives_no_figure(tmp_path):
     sources = {"out": [(0.0, 1.1), (200e-6, 1.1)], "test_pin": buffer_pin(-0.3e-3, -0.3e-3, drift=0.05e-3)}
-    figures, log = run_measure(tmp_path, "buffer.sp", sources, 200e-6)
+    figures, log = run_measure(tmp_path, "buffer_mode.inc", sources, 200e-6)
     assert "error_mv" not in figures
     assert "no error_mv" in log
 
 
 def test_buffer_short_run_gives_no_figure(tmp_path):
     sources = {"out": [(0.0, 1.1), (200e-6, 1.1)], "test_pin": buffer_pin(-0.3e-3, 0.6e-3)}
-    figures, _ = run_measure(tmp_path, "buffer.sp", sources, 190e-6)
+    figures, _ = run_measure(tmp_path, "buffer_mode.inc", sources, 190e-6)
     assert "error_mv" not in figures
 
 
@@ -151,7 +151,7 @@ def test_dc_short_run_gives_no_figure(tmp_path):
 
 
 @pytest.mark.parametrize("deck, stop, figure", [
-    ("buffer.sp", 200e-6, "error_mv"),
+    ("buffer_mode.inc", 200e-6, "error_mv"),
     ("hold_walk.sp", 1745e-6, "walk_mv"),
     ("dc_level.sp", 195e-6, "error_mv"),
 ])
