@@ -117,6 +117,7 @@ def main(gds="build/layout/bias.gds", schematic="ip/bias.spice"):
                     for stub, x, low, high in row["stubs"]:
                         if stub == net:
                             canvas.box("met1", x - 0.14, low, x + 0.14, high)
+                            canvas.label("met1", net, x, (low + high) / 2)
                     continue
                 y = edge + sign * (FIRST_TRACK + k * TRACK_PITCH)
                 xs = []
@@ -154,6 +155,8 @@ def main(gds="build/layout/bias.gds", schematic="ip/bias.spice"):
         for (net, x, y), (following, x_next, _) in zip(heads[end::2], heads[end + 2::2]):
             if net == following:
                 canvas.box("met1", x - 0.45, y - 1.0, x_next + 0.45, y + 1.0)
+                if net != "vss":
+                    canvas.label("met1", net, (x + x_next) / 2, y)
     for _, x, y in heads[:2]:
         canvas.box("met1", ring_left + 0.02, y - 1.0, x + 0.45, y + 1.0)
     for _, x, y in heads[-2:]:
