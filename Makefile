@@ -52,6 +52,7 @@ signoff: $(VENV)/done $(RTL_VVP) layout
 	signoff run signoff/sc_network.toml || status=1; \
 	signoff run signoff/bias.toml || status=1; \
 	signoff run signoff/sc_filter.toml || status=1; \
+	signoff run signoff/sc_biquad.toml || status=1; \
 	exit $$status
 
 test: pytest signoff

@@ -402,3 +402,13 @@ moves -0.03 and +0.05 mV, the end-step error is -0.070 mV and the settling time 
 settle at commit 12395a8, with the network, bias and op-amp extracted; the CI run of eb7050c gave -0.161 mV and
 1.985 us). The grid adds about 90 fF from vg to vss, which with the extracted bottom plates slows the settling
 by about 6%.
+
+## Biquad power over 400 uW
+
+The biquad's power bench at tt (signoff sim of biquad_power at commit a22e918) gives 425.5 uW against at most
+400 uW. In the same run one op-amp with its share of the bias draws 211.9 uW and the first-order filter 214.6 uW,
+so the two op-amps alone take 423.8 uW, and the row needs about 6% less current in each. That current holds the
+first-order filter's settling (2.10 us at ss_hot against 2.5) and its noise, whose stretch row is already missed,
+so the op-amp was not cut for the biquad. The second part of the row, the biquad's power against the first-order
+filter's plus one more op-amp's (426.5 uW from the same run), holds with 1.0 uW to spare. This is the first
+recorded attempt, and the row stays listed in `signoff/pending` with its figure.
