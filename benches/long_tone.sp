@@ -6,6 +6,8 @@
 * a steady sample by under 2 uV against 1e-6.
 .options reltol=1e-5
 
+.include whole_filter.inc
+xdut vin vrefl vrefh clk test_en mode_in out test_pin vdd 0 sc_filter
 .include tone_record.inc
 .tran 50n 20.51m
 .end

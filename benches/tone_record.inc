@@ -1,5 +1,5 @@
-* Whole filter in normal mode on a tone of tone_hz and tone_amplitude, its output written for benches/sample_gain.py
-.include whole_filter.inc
+* Normal mode on a tone of tone_hz and tone_amplitude, out written for benches/sample_gain.py
+* The deck includes the top level with its clock and instantiates it as xdut on these nets.
 
 * tone about 0.9 V, through the 1 kOhm source
 vvin vin_s 0 sin(0.9 {tone_amplitude} {tone_hz})
@@ -13,7 +13,6 @@ rtest test_en_s test_en 1k
 vmode mode_in_s 0 0
 rmode mode_in_s mode_in 1k
 
-xdut vin vrefl vrefh clk test_en mode_in out test_pin vdd 0 sc_filter
 cpin test_pin 0 100p
 
 * SAR, reconnecting from 0.65 V, the far end of the output range
