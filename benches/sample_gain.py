@@ -1,12 +1,18 @@
 """Tone gain, distortion and DC error, and the corner frequency, from the output samples the SAR reads."""
 
 import argparse
+import cmath
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design"))
+
+import biquad  # noqa: E402
 
 C1_UNITS = 10.0
 C2_UNITS = 12.0
@@ -14,9 +20,20 @@ C3_UNITS = 10.0
 POLE = C2_UNITS / (C2_UNITS + C3_UNITS)
 
 MODES = {
-    "tone": {"frequency": 1e3, "periods": 2, "start": 0.0, "stop": 2.5e-3},
-    "corner": {"frequency": 10e3, "periods": 0, "start": 0.3e-3, "stop": 1.3e-3},
+    "tone": {"frequency": 1e3, "amplitude": 0.25, "periods": 2, "start": 0.0, "stop": 2.5e-3},
+    "corner": {"frequency": 10e3, "amplitude": 0.25, "periods": 0, "start": 0.3e-3, "stop": 1.3e-3},
 }
+
+# The biquad's op-amps take about 60 us to start, and the poles then shrink what is left by about 0.6 a period,
+# so its windows start at 0.3 ms, when a sample is within 10 uV of its tone.
+BIQUAD_MODES = {
+    "tone": {"frequency": 1e3, "amplitude": 0.25, "periods": 1, "start": 0.3e-3, "stop": 1.3e-3},
+    "corner": {"frequency": 10e3, "amplitude": 0.25, "periods": 0, "start": 0.3e-3, "stop": 0.5e-3},
+    "pair": {"frequency": 5e3, "second_frequency": 20e3, "amplitude": 0.125, "periods": 0, "start": 0.3e-3,
+             "stop": 0.7e-3},
+}
+
+PRODUCTS = {"filter": MODES, "biquad": BIQUAD_MODES}
 
 RESIDUAL_LIMIT = 0.05
 
@@ -27,6 +44,15 @@ class MeasurementError(Exception):
 
 def read_waveform(path):
     """Time and v(out) from a wrdata file written with wr_singlescale and wr_vecnames."""
+    time, _, columns = read_columns(path, 1)
+    return time, columns[:, 0]
+
+
+def read_columns(path, count):
+    """Time, the vector names and the vectors of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    count is how many vectors the file must hold, or None for one or more.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -35,15 +61,17 @@ def read_waveform(path):
     if not lines:
         raise MeasurementError(f"{path}: empty file")
     header, rows = lines[0], lines[1:]
-    if len(header) != 2 or any(is_number(field) for field in header):
-        raise MeasurementError(f"{path}: first line must name time and v(out), got {' '.join(header)!r}")
+    if count is None:
+        count = max(len(header) - 1, 1)
+    if len(header) != count + 1 or any(is_number(field) for field in header):
+        raise MeasurementError(f"{path}: first line must name time and {count} vectors, got {' '.join(header)!r}")
     if not rows:
         raise MeasurementError(f"{path}: header only, no data")
 
-    data = np.empty((len(rows), 2))
+    data = np.empty((len(rows), count + 1))
     for index, fields in enumerate(rows):
-        if len(fields) != 2:
-            raise MeasurementError(f"{path}: line {index + 2} has {len(fields)} columns, expected 2")
+        if len(fields) != count + 1:
+            raise MeasurementError(f"{path}: line {index + 2} has {len(fields)} columns, expected {count + 1}")
         try:
             data[index] = [float(field) for field in fields]
         except ValueError:
@@ -51,10 +79,10 @@ def read_waveform(path):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: data holds nan or inf")
 
-    time, value = data[:, 0], data[:, 1]
+    time = data[:, 0]
     if len(time) < 2 or np.any(np.diff(time) < 0.0) or time[-1] <= time[0]:
         raise MeasurementError(f"{path}: time axis does not increase")
-    return time, value
+    return time, header[1:], data[:, 1:]
 
 
 def is_number(text):
@@ -152,13 +180,96 @@ def corner_frequency(pole, period):
     return math.acos(cosine) / (2.0 * math.pi * period)
 
 
+def fit_phasors(times, samples, frequencies):
+    """Least-squares DC + one sine at each known frequency; returns the phasors, rms residual and DC.
+
+    A phasor P stands for Im(P exp(j 2 pi f t)), so a sine of the input's phase has a real phasor.
+    """
+    columns = [np.ones_like(times)]
+    for frequency in frequencies:
+        phase = 2.0 * math.pi * frequency * times
+        columns += [np.sin(phase), np.cos(phase)]
+    basis = np.column_stack(columns)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, samples, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasurementError(f"the tones at {', '.join(f'{f:g}' for f in frequencies)} Hz cannot be told apart "
+                               f"in {len(times)} samples")
+    residual = samples - basis @ coefficients
+    phasors = [complex(coefficients[1 + 2 * index], coefficients[2 + 2 * index]) for index in range(len(frequencies))]
+    return phasors, math.sqrt(np.mean(residual**2)), coefficients[0]
+
+
+def check_biquad_period(period):
+    if abs(period * biquad.SAMPLE_RATE - 1.0) > 1e-9:
+        raise MeasurementError(f"the biquad is designed for a {1e6 / biquad.SAMPLE_RATE:g} us period, "
+                               f"not {period * 1e6:g} us")
+
+
+def biquad_response(frequency):
+    """H of the biquad's chosen units at this frequency, from design/biquad.py."""
+    return complex(biquad.response([frequency])[0])
+
+
+def biquad_poles(response, frequency, period):
+    """p and k of the unity-DC-gain biquad k z^-3/2 / (1 - (1 + p - k) z^-1 + p z^-2) with this response."""
+    # The denominator is linear in p and k, so the real and imaginary parts of
+    # k (z^-3/2 / H - z^-1) + p (z^-1 - z^-2) = 1 - z^-1 give them.
+    if response == 0.0:
+        raise MeasurementError("no response at the tone's frequency")
+    z = cmath.exp(2j * math.pi * frequency * period)
+    k_term = z**-1.5 / response - 1 / z
+    p_term = 1 / z - z**-2
+    right = 1 - 1 / z
+    determinant = k_term.real * p_term.imag - k_term.imag * p_term.real
+    if abs(determinant) < 1e-9:
+        raise MeasurementError(f"a tone at {frequency:g} Hz does not fix both p and k")
+    k = (right.real * p_term.imag - right.imag * p_term.real) / determinant
+    p = (k_term.real * right.imag - k_term.imag * right.real) / determinant
+    if not (0.0 < p < 1.0 and k > 0.0):
+        raise MeasurementError(f"the response gives p = {p:.4g} and k = {k:.4g}, not a stable low-pass biquad")
+    return p, k
+
+
+def biquad_corner(p, k):
+    """-3 dB frequency of the unity-DC-gain biquad with these p and k, from design/biquad.py."""
+    units = {"C1a": 1.0, "C4": 1.0, "CA": 1.0 / k, "C1b": 1.0, "C2": p, "C3": 1.0 - p}
+    try:
+        return biquad.corner_frequency(units)
+    except ValueError as error:
+        raise MeasurementError(f"p = {p:.4g} and k = {k:.4g}: {error}") from None
+
+
+def phase1_lows(time, values, first_edge, period, start, stop):
+    """Lowest value of each column over every phase 1 (clk high, the first half period) from start to stop."""
+    first = math.ceil((start - first_edge) / period - 1e-9)
+    last = math.floor((stop - first_edge) / period - 0.5 + 1e-9)
+    if last < first:
+        raise MeasurementError(f"no whole phase 1 from {start * 1e3:g} ms to {stop * 1e3:g} ms")
+    if time[0] > first_edge + first * period + 1e-12 or time[-1] < first_edge + (last + 0.5) * period - 1e-12:
+        raise MeasurementError(
+            f"time axis runs from {time[0] * 1e3:g} ms to {time[-1] * 1e3:g} ms and does not reach "
+            f"the phases from {start * 1e3:g} ms to {stop * 1e3:g} ms")
+
+    position = (time - first_edge) / period
+    index = np.floor(position)
+    inside = (position - index <= 0.5) & (index >= first) & (index <= last)
+    if len(np.unique(index[inside])) != last - first + 1:
+        raise MeasurementError(f"some of the {last - first + 1} phases 1 hold no time point")
+    return values[inside].min(axis=0)
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=sorted(MODES))
+    parser.add_argument("mode", choices=sorted(set(MODES) | set(BIQUAD_MODES)))
+    parser.add_argument("--product", choices=sorted(PRODUCTS), default="filter",
+                        help="filter whose ideal response and window apply (default: filter)")
     parser.add_argument("--data", default="out.txt",
                         help="wrdata file, relative to $SIGNOFF_DIR when that is set (default: out.txt)")
-    parser.add_argument("--frequency", type=float, help="tone frequency in Hz (tone 1e3, corner 10e3)")
-    parser.add_argument("--amplitude", type=float, default=0.25, help="input tone amplitude in V")
+    parser.add_argument("--summing",
+                        help="wrdata file of summing nodes, whose lows over phase 1 are printed, relative as --data")
+    parser.add_argument("--frequency", type=float, help="tone frequency in Hz (tone 1e3, corner 10e3, pair 5e3)")
+    parser.add_argument("--second-frequency", type=float, help="the pair's second tone in Hz (20e3)")
+    parser.add_argument("--amplitude", type=float, help="input amplitude of each tone in V (pair 0.125, else 0.25)")
     parser.add_argument("--offset", type=float, default=0.9, help="input tone DC level in V")
     parser.add_argument("--period", type=float, default=10e-6, help="clock period in s")
     parser.add_argument("--first-edge", type=float, default=5e-6, help="time of the first rising clk edge in s")
@@ -169,13 +280,24 @@ def parse_arguments(argv):
                         help="tone periods in the window, 0 for every whole period from start to stop")
     arguments = parser.parse_args(argv)
 
+    modes = PRODUCTS[arguments.product]
+    if arguments.mode not in modes:
+        parser.error(f"the {arguments.product} has no {arguments.mode} mode")
+
     # make response runs the tone deck at other frequencies through its tone_hz parameter
     if arguments.mode == "tone" and arguments.frequency is None and os.environ.get("SIGNOFF_TONE_HZ"):
         arguments.frequency = float(os.environ["SIGNOFF_TONE_HZ"])
-    for name, value in MODES[arguments.mode].items():
+    for name, value in modes[arguments.mode].items():
         if getattr(arguments, name) is None:
             setattr(arguments, name, value)
     return arguments
+
+
+def run_path(name):
+    path = Path(name)
+    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / path
+    return path
 
 
 def read_samples(arguments):
@@ -186,30 +308,50 @@ def read_samples(arguments):
     if arguments.periods < 0 or arguments.lead < 0.0 or arguments.stop <= arguments.start:
         raise MeasurementError("the window needs periods >= 0, lead >= 0 and stop after start")
 
-    path = Path(arguments.data)
-    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / path
-
-    time, value = read_waveform(path)
+    time, value = read_waveform(run_path(arguments.data))
     readouts = readout_times(arguments.frequency, arguments.period, arguments.first_edge, arguments.lead,
                              arguments.start, arguments.stop, arguments.periods)
     return readouts, sample(time, value, readouts)
 
 
+def summing_lows(arguments):
+    """Each summing node's lowest level over the phases 1 of the fit window, named from its vector."""
+    time, vectors, values = read_columns(run_path(arguments.summing), None)
+    names = []
+    for vector in vectors:
+        node = re.fullmatch(r"v\((?:\w+\.)*(\w+)\)", vector)
+        if not node:
+            raise MeasurementError(f"{arguments.summing}: {vector!r} is not a node voltage")
+        names.append(f"{node.group(1)}_low_v")
+    lows = phase1_lows(time, values, arguments.first_edge, arguments.period, arguments.start, arguments.stop)
+    return dict(zip(names, lows))
+
+
 def measure(arguments):
-    return measure_samples(arguments, *read_samples(arguments))
+    figures = measure_samples(arguments, *read_samples(arguments))
+    if arguments.summing:
+        figures.update(summing_lows(arguments))
+    return figures
 
 
 def tone_periods(arguments, readouts):
     return round(len(readouts) * arguments.period * arguments.frequency)
 
 
-def measure_samples(arguments, readouts, samples):
-    amplitude, residual, level = fit_tone(readouts, samples, arguments.frequency)
-    if not residual <= RESIDUAL_LIMIT * amplitude or amplitude < 1e-3 * arguments.amplitude:
+def check_residual(residual, amplitudes, arguments, frequencies):
+    if not residual <= RESIDUAL_LIMIT * min(amplitudes) or min(amplitudes) < 1e-3 * arguments.amplitude:
         raise MeasurementError(
-            f"fit residual {residual * 1e3:.3g} mV rms against a fitted amplitude of {amplitude * 1e3:.3g} mV, "
-            f"so the output is not a {arguments.frequency:g} Hz tone")
+            f"fit residual {residual * 1e3:.3g} mV rms against a fitted amplitude of "
+            f"{min(amplitudes) * 1e3:.3g} mV, so the output is not "
+            f"{' and '.join(f'a {frequency:g} Hz tone' for frequency in frequencies)}")
+
+
+def measure_samples(arguments, readouts, samples):
+    if arguments.product == "biquad":
+        return measure_biquad(arguments, readouts, samples)
+
+    amplitude, residual, level = fit_tone(readouts, samples, arguments.frequency)
+    check_residual(residual, [amplitude], arguments, [arguments.frequency])
     gain = amplitude / arguments.amplitude
 
     result = {"gain": gain}
@@ -221,6 +363,44 @@ def measure_samples(arguments, readouts, samples):
         pole = pole_from_gain(gain, arguments.frequency, arguments.period)
         result["p"] = pole
         result["fc_khz"] = corner_frequency(pole, arguments.period) * 1e-3
+    return result
+
+
+def measure_biquad(arguments, readouts, samples):
+    check_biquad_period(arguments.period)
+    frequencies = [arguments.frequency]
+    if arguments.mode == "pair":
+        frequencies.append(arguments.second_frequency)
+        count = len(readouts) * arguments.period * arguments.second_frequency
+        if not arguments.second_frequency > 0.0 or abs(count - round(count)) > 1e-6:
+            raise MeasurementError(f"the {len(readouts)} samples do not hold whole periods of "
+                                   f"{arguments.second_frequency:g} Hz")
+
+    # Each sample is the output at its rising edge, which the ideal response's phase refers to.
+    phasors, residual, level = fit_phasors(readouts + arguments.lead, samples, frequencies)
+    check_residual(residual, [abs(phasor) for phasor in phasors], arguments, frequencies)
+    responses = [phasor / arguments.amplitude for phasor in phasors]
+
+    if arguments.mode == "tone":
+        gain = abs(responses[0])
+        return {
+            "gain": gain,
+            "gain_error_pct": 100.0 * (gain / abs(biquad_response(arguments.frequency)) - 1.0),
+            "thd_dbc": thd_dbc(samples, tone_periods(arguments, readouts)),
+            "dc_error_mv": 1e3 * (level - arguments.offset),
+        }
+
+    if arguments.mode == "corner":
+        p, k = biquad_poles(responses[0], arguments.frequency, arguments.period)
+        return {"gain": abs(responses[0]), "p": p, "k": k, "fc_khz": biquad_corner(p, k) * 1e-3}
+
+    result = {}
+    for frequency, response in zip(frequencies, responses):
+        name = f"{frequency / 1e3:g}k".replace(".", "p")
+        ideal = abs(biquad_response(frequency))
+        result[f"gain_db_{name}"] = 20.0 * math.log10(abs(response))
+        result[f"gain_error_db_{name}"] = 20.0 * math.log10(abs(response) / ideal)
+    result["residual_uv"] = residual * 1e6
     return result
 
 
