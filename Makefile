@@ -8,7 +8,7 @@ RTL_VVP := build/rtl/mode_control.vvp
 CORNER ?= tt
 NOISE_SPLIT := build/noise_split/$(CORNER)
 
-.PHONY: all filter test pytest signoff sizing rtl layout layout-picture clean droop crossings flow response datasheet-plots noise-split long-tone
+.PHONY: all filter test pytest signoff sizing rtl layout layout-picture clean droop crossings flow response datasheet-plots noise-split long-tone biquad-crossings
 
 all: filter
 
@@ -68,6 +68,10 @@ long-tone: $(VENV)/done $(RTL_VVP) layout
 # each block's shortest bench once at every crossing, recorded in doc/crossings.md
 crossings: $(VENV)/done $(RTL_VVP) layout
 	$(PYTHON) benches/crossings.py
+
+# the biquad's tone and settling at the hot fast-PMOS crossings, recorded in doc/biquad_crossings.md
+biquad-crossings: $(VENV)/done $(RTL_VVP) layout
+	$(PYTHON) benches/crossings.py --product biquad
 
 # the tone's gain at typical from 1 kHz to a third of the sample rate, for the datasheet
 response: $(VENV)/done $(RTL_VVP) layout

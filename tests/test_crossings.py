@@ -43,18 +43,27 @@ def test_figures_of_one_bench_and_corner():
     assert crossings.read_figures(log, "loop", "tt") == {}
 
 
-def test_benches_are_in_the_configuration_with_rows():
-    assert "hold_walk" in crossings.BENCHES
-    assert len(set(crossings.BENCHES)) == len(crossings.BENCHES)
-    crossings.check_benches(crossings.BENCHES, crossings.CONFIG)
+@pytest.mark.parametrize("name, bench", [("filter", "hold_walk"), ("biquad", "biquad_tone")])
+def test_benches_are_in_the_configuration_with_rows(name, bench):
+    product = crossings.PRODUCTS[name]
+    assert bench in product["benches"]
+    assert len(set(product["benches"])) == len(product["benches"])
+    crossings.check_benches(product["benches"], product["config"])
+
+
+def test_biquad_crossings_are_hot_with_fast_pmos():
+    corners = crossings.own_corners(crossings.PRODUCTS["biquad"]["config"])
+    assert corners
+    for corner in corners:
+        assert corner["process"] in ("sf", "ff") and corner["temp"] == 85 and corner["vdd"] == 1.62
 
 
 def test_unknown_bench_fails():
     with pytest.raises(crossings.ReportError, match="no bench"):
-        crossings.check_benches(["tone", "no_such_bench"], crossings.CONFIG)
+        crossings.check_benches(["tone", "no_such_bench"], crossings.PRODUCTS["filter"]["config"])
 
 
 def test_bench_without_row_fails():
     # droop is a bench of the crossings configuration that no row judges
     with pytest.raises(crossings.ReportError, match="no row"):
-        crossings.check_benches(["droop"], crossings.CONFIG)
+        crossings.check_benches(["droop"], crossings.PRODUCTS["filter"]["config"])
