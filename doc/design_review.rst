@@ -237,7 +237,8 @@ Review of the second and third landings, and of the noise plan
 --------------------------------------------------------------
 
 The landed filter was simulated case by case, one bench at one corner, and the plan for the noise work was
-checked by hand before it was built. Findings 30 and 32 concern the biquad, which is not built yet.
+checked by hand before it was built. Findings 30 and 32 concern the biquad, built later on the third
+revision of the op-amp.
 
 .. list-table::
    :header-rows: 1
@@ -300,6 +301,16 @@ checked by hand before it was built. Findings 30 and 32 concern the biquad, whic
      - Poly resistors, whose value does not collapse in the cold, at a time constant of 0.8 and 1.6 us, so no
        bypass is needed. Their noise is about 1% of the total.
      - amp_startup row (the op-amp's supply current within 1% by 20 us) at every corner
+   * - 30
+     - In phase 1 the biquad's C1b takes about 1.8 pC from v1 through a fast switch, faster than op-amp A's
+       output stage sources it, so v1 sags and vgA follows it below VSS every period, deeper as v1 rises.
+     - Signal-dependent leak on vgA, fails THD, DC and gain
+     - C1b's phase-1 switch is a transmission gate in series with 75 kOhm of res_high_po (xr1b), which holds
+       the peak current near 16 uA and puts C1b's time constant near 225 ns. S3b, its phase-2 switch, is slow
+       like S3, 1.5 times as wide for C1b's 1.5 times C1, so op-amp B follows C1b's charge.
+     - vga_phase1_low and vgb_phase1_low rows (at least -0.15 V) at the five corners, read over the phases 1 of
+       the biquad's tone; ``make biquad-crossings`` at the three hot fast-PMOS crossings
+       (``doc/biquad_crossings.md``); tone_thd, tone_gain_error and gain_error rows of ``signoff/sc_biquad.toml``
    * - 31
      - The noise row needs about 145 uA of op-amp current, 270 uW, at fixed settling, and scaling gm2 with Cc2
        moves the pole pair's damping unless gm3 follows.
@@ -311,6 +322,20 @@ checked by hand before it was built. Findings 30 and 32 concern the biquad, whic
      - power, phase_margin and loop_stability rows, ``design/opamp_sizing.md``; ``benches/bias_current.sp`` in
        ``signoff/bias.toml`` prints ibias2 and its ratio to ibias, and the LVS fault
        ``tests/faults/output_copy_on_ibias.patch`` moves one copy between the outputs
+   * - 32
+     - The first-order filter's noise arithmetic does not hold for the biquad: B's held noise sees 1/beta_B near
+       1.7 and a memory gain near 1.21 in power, Cv's phase-1 term a gain near 0.94, and A adds its held noise,
+       its phase-1 noise sampled by C1b and the kT/C of C1a and C4.
+     - Noise estimate wrong by a factor
+     - The biquad's own noise model (``model/sc_biquad.py``), whose gains come from its difference equations,
+       and ``benches/biquad_noise.sp`` with .noise of each op-amp in each phase, totalled by
+       ``benches/biquad_noise_total.py``. The model gives 1/beta_B = 1.58 from the capacitors alone (the bench's
+       .noise includes the op-amp's input capacitance, which the review's 1.7 counted), B's memory gain 1.21 in
+       power, and Cv's phase-1 term 0.63 rms, from G (1 - z^-1)^2 / D(z) with G = Cv/(C2 + C3) = 0.46 and D(z)
+       the biquad's denominator. The review's 0.94 for that term was not reproduced; the tests check the
+       model's gains against these transfer functions.
+     - noise row of ``signoff/sc_biquad.toml`` (stretch, at most 200 uVrms), ``tests/test_biquad_model.py``,
+       ``tests/test_biquad_noise_total.py``
    * - -
      - corner.sp and tone.sp, and loop.sp and loop_test_pin.sp, repeated one deck each, and the whole-filter
        decks repeated their preamble.
@@ -325,7 +350,7 @@ Op-amp, third revision
 ----------------------
 
 The landed noise work and the plan for the op-amp's third revision were read against the built op-amp.
-Findings 30 and 32 concern the biquad, which is not built yet, and stay open with it.
+Findings 30 and 32, on the biquad, are in the list above with what covers them.
 
 .. list-table::
    :header-rows: 1

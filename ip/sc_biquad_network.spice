@@ -39,7 +39,7 @@ xr1b c1bs c1bb vss sky130_fd_pr__res_high_po w=0.35 l=80 $ about 75 kohm
 
 * S2b, S3b and S4b, C1b's plates
 xs2b c1bt p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ as S2a
-xs3b c1bb p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ slow, so op-amp B follows C1b's charge
+xs3b c1bb p2 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=2 as=0.183 ad=0.183 ps=1.86 pd=1.86 $ S3's time constant on C1b's 1.5 times C1, so B follows and vgb dips as vg does
 xs4b c1bt p2e vgb vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as S4a
 
 * S5a and S5b, C3 reset

@@ -412,3 +412,23 @@ first-order filter's settling (2.10 us at ss_hot against 2.5) and its noise, who
 so the op-amp was not cut for the biquad. The second part of the row, the biquad's power against the first-order
 filter's plus one more op-amp's (426.5 uW from the same run), holds with 1.0 uW to spare. This is the first
 recorded attempt, and the row stays listed in `signoff/pending` with its figure.
+
+The second recorded attempt cut every current by trimming the bias: its six degeneration segments went from
+30 to 32 um long (R up 6.7%), drawn and extracted, in a trial branch at commit 9d9072d. At tt the biquad then drew
+397.5 uW and the first-order filter 200.5 uW, and the filter's noise at fs_hot was 147.5 uVrms against 147.4. But
+the biquad's own settling at ss_hot went from 2.354 to 2.416 us against 2.5, with the filter's 40 mismatch runs
+showing a spread near 0.12 us over its nominal die, and the filter's from 2.104 to 2.165 us (signoff sim of
+biquad_power at tt, biquad_settle, settle at ss_hot and noise at fs_hot, with the op-amp and the trimmed bias
+extracted). The biquad's settling is already the tighter row, because B's feedback factor is 26/41 against the
+filter's 22/32 and out drives C4 as well as C3 and the SAR. The trim was not taken.
+
+## Biquad settling over 40 mismatch runs
+
+With S3b, C1b's phase-2 switch, drawn as S3 of the first-order network (W 0.42, L 2), the biquad's output
+integrator settled in 2.354 us at ss_hot on the nominal die and in up to 2.5065 us over 40 mismatch runs
+(sample 11), against at most 2.5 (signoff sim of biquad_settle at ss_hot with 40 samples, commit 9d9072d). S3 is
+slow so that the op-amp follows C1's charge at the start of phase 2, but C1b is 15 units against C1's 10, so
+S3b dumped it with 1.5 times S3's time constant. S3b is now 0.63 wide, which gives C1b S3's time constant:
+2.084 us on the nominal die and 2.013 to 2.245 us over the same 40 runs. On a full rising step vgb then dips to
+-0.228 V in phase 2, as the filter's vg does on its full step, against -0.188 V before (the same bench with a
+measure of vgb's low added in a trial copy).
