@@ -85,9 +85,11 @@ noise-split: $(VENV)/done layout
 	$(PYTHON) benches/noise_split.py $(NOISE_SPLIT)/split/spec/noise_split/$(CORNER) \
 		$(NOISE_SPLIT)/noise/spec/noise/$(CORNER)/run.log
 
-# datasheet plots from a whole sign-off run and a response run, each named on its plots
+# datasheet plots from a whole sign-off run and a response run, each named on its plots, and the biquad's from a
+# whole biquad run when BIQUAD is given
 datasheet-plots: $(VENV)/done
-	$(PYTHON) doc/plot_datasheet.py "$(RUN)" "$(RUN_NAME)" --response "$(RESPONSE)" "$(RESPONSE_NAME)"
+	$(PYTHON) doc/plot_datasheet.py "$(RUN)" "$(RUN_NAME)" --response "$(RESPONSE)" "$(RESPONSE_NAME)" \
+		$(if $(BIQUAD),--biquad "$(BIQUAD)" "$(BIQUAD_NAME)")
 
 # controller through the stock ORFS flow on sky130hd, outputs in build/flow
 flow:

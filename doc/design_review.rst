@@ -383,8 +383,9 @@ Findings 30 and 32, on the biquad, are in the list above with what covers them.
      - gm3 taken from the solver's stage 2 leaves the built loop with a gain margin near 1.6 dB, which the Bode
        phase margin does not show.
      - Near-unstable loop, unseen
-     - gm3 from the built gm2. At 24 uA of rest current the schematic gave 4.7 to 5.1 dB, so xm10 rests at 42 uA
-       and stage 2 runs at 15 uA. The loop benches print the gain margin, with a second unity crossing read as no
+     - gm3 from the built gm2. At 24 uA of rest current the schematic gave 4.7 to 5.1 dB, so xm10 rested at 42 uA
+       and stage 2 runs at 15 uA. For the biquad's power row xm10 now rests at 34 uA, with the least gain margin
+       near 6.4 dB at ff_cold (``doc/failures.md``). The loop benches print the gain margin, with a second unity crossing read as no
        margin.
      - gain_margin and gain_margin_test_pin rows (at least 6 dB), loop_stability rows, ``tests/test_loop_margin.py``
    * - 37

@@ -1,4 +1,5 @@
-"""Datasheet plots from the run folder of one `signoff run signoff/sc_filter.toml`."""
+"""Datasheet plots from the run folders of one `signoff run signoff/sc_filter.toml` and, for the biquad's section,
+one `signoff run signoff/sc_biquad.toml`."""
 
 import argparse
 import csv
@@ -18,6 +19,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sample_gain  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "design"))
+
+import biquad  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "fs_hot"]
 PERIOD = 10e-6
@@ -170,12 +175,12 @@ def limit_text(row):
     return f"at least {row['min']:g}"
 
 
-def electrical_table(run):
+def electrical_table(run, table=TABLE, bounds=None):
     figures = values(run)
-    bounds = limits()
+    bounds = limits() if bounds is None else bounds
     lines = ["| Parameter | Conditions | Least | Typical | Greatest | Unit | Limit |",
              "|---|---|---|---|---|---|---|"]
-    for name, parameter, conditions in TABLE:
+    for name, parameter, conditions in table:
         found = [row for row in figures if row["row"] == name]
         if not found:
             raise SystemExit(f"{run}: no values of row {name}")
@@ -188,6 +193,90 @@ def electrical_table(run):
     return "\n".join(lines)
 
 
+# The biquad's section
+
+BIQUAD_TABLE = [
+    ("settling", "Settling to 0.05%, 0.5 V step", "10 pF, output integrator"),
+    ("settling_mismatch", "Settling, 40 mismatch runs", "ss_hot"),
+    ("corner_frequency", "-3 dB frequency", "from the 10 kHz tone's gain and phase"),
+    ("tone_gain_error", "1 kHz gain against ideal", "0.5 Vpp"),
+    ("gain_error_5k", "5 kHz gain against ideal", "0.25 Vpp with 20 kHz"),
+    ("gain_error_20k", "20 kHz gain against ideal", "0.25 Vpp with 5 kHz"),
+    ("tone_thd", "THD of the 1 kHz tone", "0.5 Vpp, 100 samples"),
+    ("vga_phase1_low", "Op-amp A's summing node, lowest in phase 1", "1 kHz tone, SAR converting"),
+    ("vgb_phase1_low", "Op-amp B's summing node, lowest in phase 1", "1 kHz tone, SAR converting"),
+    ("phase_margin_a", "Op-amp A's phase margin", "in the biquad's loops"),
+    ("gain_margin_a", "Op-amp A's gain margin", "in the biquad's loops"),
+    ("buffer_error", "Test pin against out", "buffer mode, 100 pF, SAR converting"),
+    ("modes_every_corner", "Failed mode checks", "four modes in turn"),
+    ("power", "Supply power", "filtering a 1 kHz tone"),
+    ("startup", "Start-up of both op-amps and both bias outputs", "10 us supply ramp"),
+    ("noise", "Output noise estimate", ".noise of each op-amp in each phase plus kT/C"),
+]
+
+
+def biquad_settling_plot(run, name, path):
+    figure, (step_axis, error_axis) = plt.subplots(1, 2, figsize=FIGURE_SIZE, constrained_layout=True)
+    for corner in CORNERS:
+        data = np.loadtxt(run / "spec/biquad_settle" / corner / "settle_wave.txt", skiprows=1)
+        time = (data[:, 0] - STEP_START) * 1e6
+        rising = data[:, 1]
+        shown = (time >= -0.2) & (time <= 3.0)
+        step_axis.plot(time[shown], rising[shown], label=corner, linewidth=1)
+        error = np.abs(rising - rising[-1])
+        error_axis.semilogy(time[shown], np.maximum(error[shown], 1e-6) * 1e3, linewidth=1)
+    error_axis.axhline(ALLOWED_ERROR * 1e3, color="black", linestyle="--", linewidth=0.8)
+    error_axis.axvline(SETTLING_LIMIT_US, color="black", linestyle=":", linewidth=0.8)
+    step_axis.set(xlabel="time from phase 2 (us)", ylabel="out (V)", title="biquad, rising step into 10 pF")
+    error_axis.set(xlabel="time from phase 2 (us)", ylabel="|error| (mV)", title="error and the 0.05% band",
+                   ylim=(1e-3, 1e3))
+    step_axis.legend(fontsize=7)
+    figure.suptitle(name, fontsize=8)
+    figure.savefig(path, dpi=100)
+
+
+def biquad_points(run):
+    """Gain against the ideal response at 1, 5 and 20 kHz at each corner, in dB, from the run's values."""
+    figures = values(run)
+    points = {}
+    for row_name, frequency, to_db in (("tone_gain_error", 1e3, lambda pct: 20.0 * math.log10(1.0 + pct / 100.0)),
+                                       ("gain_error_5k", 5e3, float), ("gain_error_20k", 20e3, float)):
+        found = [row for row in figures if row["row"] == row_name and row["where"] in CORNERS]
+        if len(found) != len(CORNERS):
+            raise SystemExit(f"{run}: expected {row_name} at {len(CORNERS)} corners, found {len(found)}")
+        for row in found:
+            points.setdefault(row["where"], []).append((frequency, to_db(float(row["value"]))))
+    return points
+
+
+def biquad_response_plot(run, name, path):
+    points = biquad_points(run)
+    frequency = np.geomspace(100.0, 50e3, 400)
+    ideal = 20.0 * np.log10(np.abs(biquad.response(frequency)))
+    figure, (gain_axis, error_axis) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True,
+                                                   constrained_layout=True, height_ratios=[2, 1])
+    gain_axis.semilogx(frequency, ideal, color="black", linewidth=1, label="ideal sampled response of the units")
+    for corner in CORNERS:
+        tones = sorted(points[corner])
+        measured = [20.0 * math.log10(abs(biquad.response([f])[0])) + error for f, error in tones]
+        gain_axis.semilogx([f for f, _ in tones], measured, "o", markersize=4, label=corner)
+        error_axis.semilogx([f for f, _ in tones], [error for _, error in tones], "o", markersize=4)
+    error_axis.axhline(0.0, color="black", linewidth=0.6)
+    gain_axis.axhline(-3.0, color="black", linestyle=":", linewidth=0.6)
+    gain_axis.set(ylabel="gain (dB)", title="biquad, gain of the samples read at the end of phase 2")
+    error_axis.set(xlabel="frequency (Hz)", ylabel="against ideal (dB)")
+    for axis in (gain_axis, error_axis):
+        axis.grid(True, which="both", linewidth=0.3)
+    gain_axis.legend(fontsize=7)
+    figure.suptitle(name, fontsize=8)
+    figure.savefig(path, dpi=100)
+
+
+def biquad_limits():
+    with open(ROOT / "signoff/sc_biquad.toml", "rb") as source:
+        return {row["name"]: row for row in tomllib.load(source).get("spec", [])}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="build/signoff/sc_filter of the run")
@@ -197,10 +286,19 @@ def main():
                              "without it the response plot is left as it is")
     parser.add_argument("--spectrum-corner", default="ss_hot")
     parser.add_argument("--table", action="store_true", help="print the electrical table as well")
+    parser.add_argument("--biquad", nargs=2, metavar=("RUN", "NAME"),
+                        help="build/signoff/sc_biquad of a whole biquad run, and its name, for the biquad's plots")
     arguments = parser.parse_args()
 
     if arguments.table:
         print(electrical_table(arguments.run))
+    if arguments.biquad:
+        biquad_run = Path(arguments.biquad[0])
+        if arguments.table:
+            print()
+            print(electrical_table(biquad_run, BIQUAD_TABLE, biquad_limits()))
+        biquad_settling_plot(biquad_run, arguments.biquad[1], ROOT / "doc/datasheet_biquad_settling.png")
+        biquad_response_plot(biquad_run, arguments.biquad[1], ROOT / "doc/datasheet_biquad_response.png")
 
     settling_plot(arguments.run, arguments.name, ROOT / "doc/datasheet_settling.png")
     if arguments.response:

@@ -46,10 +46,10 @@ xcp pbias_f vdd sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, MIM because a P
 
 * stage 3, class AB
 * xm10's gate follows n2 through xcq above 60 kHz and sits at the reference's level through xrq below it, so
-* the output sources its slew current on demand and rests at 42 uA. xrq returns to ibias, not to pbias_f,
+* the output sources its slew current on demand and rests at 34 uA. xrq returns to ibias, not to pbias_f,
 * because a slew leaves charge on pg that would otherwise reach the tail and the summing node.
 xm9 out n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xm10 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 as=58 ad=58 ps=400.6 pd=400.6 $ 42 uA, gm3 for the gain margin
+xm10 out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=164 l=2 as=47.56 ad=47.56 ps=328.6 pd=328.6 $ 34 uA, gm3 for the gain margin, two op-amps within the biquad's 400 uW
 xrq1 ibias pq1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 400 kohm in two
 xrq2 pq1 pg vss sky130_fd_pr__res_high_po w=0.35 l=200
 xcq pg n2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, well above xm10's gate capacitance

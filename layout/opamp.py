@@ -24,7 +24,7 @@ DEVICES = {
     "xm7":    ("plvt", 5,     4,   "n2",      "n2d",     "vdd"),
     "xm8":    ("n",    4.66,  4,   "n2",      "nbias_f", "vss"),
     "xm9":    ("nlvt", 20,    0.5, "out",     "n2",      "vss"),
-    "xm10":   ("plvt", 200,   2,   "out",     "pg",      "vdd"),
+    "xm10":   ("plvt", 164,   2,   "out",     "pg",      "vdd"),
     "xcf1":   ("n",    10,    12,  "vss",     "nbias_f", "vss"),
     "xcf2":   ("n",    10,    12,  "vss",     "nbias_f", "vss"),
     "xcf3":   ("n",    10,    12,  "vss",     "nbias_f", "vss"),

@@ -1,12 +1,27 @@
 # piecewise-settle: SC low-pass filter and SAR driver on SKY130
 
-This IP is a first-order switched-capacitor low-pass filter that drives the 10 pF sampling capacitor of a
-microcontroller's SAR ADC. It is a damped SC integrator referenced to VSS and clocked at 100 kS/s, with a
-10 kHz corner and a DC gain of one. A three-stage nested-Miller op-amp, sized by settling-time design, settles
+This IP is a switched-capacitor low-pass filter that drives the 10 pF sampling capacitor of a
+microcontroller's SAR ADC, in two orders. The first-order filter is a damped SC integrator referenced to VSS,
+and the second-order biquad adds a second integrator ahead of it. Both are clocked at 100 kS/s, with a 10 kHz
+corner and a DC gain of one. A three-stage nested-Miller op-amp, sized by settling-time design, settles
 the SAR's input to 0.05% within 2.5 us from a 1.62 V supply. A beta-multiplier bias, a non-overlapping clock
 generator, MIM capacitor arrays with bottom-plate switches, a test mux to an analog test pin and a serial mode
 controller complete the block. Every analog block is hand-written SPICE on the SKY130 kit at transistor level,
 and the controller is synthesisable SystemVerilog.
+
+## Products
+
+Two products share the op-amp, the bias, the clock generator, the controller, the test mux and the SAR
+interface, and a user picks the order at integration. Each row belongs to one product or one drawn block, and
+each product's rows are judged in its own configuration:
+
+| Product or block | Top cell | Configuration | Its rows |
+|---|---|---|---|
+| first-order filter | `sc_filter` | `signoff/sc_filter.toml` | the specification's locked rows in `signoff/sc_filter.limits.toml` and the filter's own rows in `signoff/sc_filter.toml`; Results below |
+| second-order biquad | `sc_biquad` | `signoff/sc_biquad.toml` | the biquad's own rows, none of them locked; The biquad below |
+| op-amp core, drawn | `opamp` | `signoff/opamp.toml` | the locked phase-margin row in `signoff/opamp.limits.toml`, with DRC, LVS and extraction |
+| capacitor network, drawn | `sc_network` | `signoff/sc_network.toml` | the network's DC gain and pole with an ideal amplifier |
+| bias, drawn | `bias` | `signoff/bias.toml` | ibias at tt against the schematic's |
 
 ## Block diagram
 
@@ -90,9 +105,10 @@ pbias family (the reference diode, the tail and the output PMOS) runs at 0.21 uA
 every current source, xm5, the mirrors and the pair keep at least 50 mV over vdsat at 1.62 V (headroom row).
 
 The output PMOS has a quasi-floating gate. A 5 pF MIM capacitor drives it from n2 above about 60 kHz, and
-400 kOhm of res_high_po holds its mean at the reference diode's level, so the stage rests at 42 uA and sources
+400 kOhm of res_high_po holds its mean at the reference diode's level, so the stage rests at 34 uA and sources
 its slew current on demand. Its rest current sets gm3, and with it the damping of the pole pair, which the gain
-margin rows hold at 6 dB or more. The resistor returns to the reference diode rather than to the filtered bias
+margin rows hold at 6 dB or more. It rested at 42 uA until the biquad, whose two op-amps must stay within
+400 uW, and 34 uA leaves the least gain margin near 6.4 dB (`doc/failures.md`). The resistor returns to the reference diode rather than to the filtered bias
 line, because the charge that a slew leaves on the gate would otherwise reach the tail and the summing node. At
 power-on two switches tie the gate and the filtered bias line to the reference until a 3 pF capacitor, charged
 from a copy of the bias and squared by two inverters, releases them about 5 us after the bias runs, so the
@@ -217,6 +233,37 @@ reaches -0.73 to -0.86 mV at 85 C and 1.62 V with fast PMOS (ff and sf), and sta
 The least headroom there is 78 mV (ss 85 C 1.62 V with low R and C), the least gain margin 7.4 dB (ff 85 C
 1.62 V), and the largest hold walk 0.63 mV at sf 85 C 1.62 V.
 
+## The biquad
+
+`ip/sc_biquad.spice` is the second-order product: the same ports, SAR interface, controller, clock generator,
+bias, test mux and drawn op-amp, and a Fleischer–Laker loop of two integrators in `ip/sc_biquad_network.spice`.
+Integrator A (CA across op-amp A, output v1) samples vin on C1a in phase 1 and dumps it in phase 2, and takes out
+through C4 in phase 2. Integrator B is the first-order filter's damped integrator (C2 across op-amp B, C3 damping,
+Cv on vgb in phase 1), fed from v1 through C1b, which samples v1 in phase 1 and dumps it in phase 2. Both summing
+nodes sit at VSS and every output and plate at a positive level. With samples at the end of phase 2
+
+    H(z) = a b z^-3/2 / (1 − (1 + p − k) z^-1 + p z^-2)
+
+with a = C1a/CA, b = C1b/(C2 + C3), p = C2/(C2 + C3) and k = C1b C4/(CA (C2 + C3)). C1a = C4 = 10, CA = 24,
+C1b = C3 = 15, C2 = 11 and Cv = 12 units of 0.2 pF give p = 0.4231 and k = 0.2404: a Butterworth pair (Q 0.7067)
+whose sampled sequence is 3 dB down at 9.982 kHz, a DC gain of one, 1.00026 at 1 kHz, −0.23 dB at 5 kHz and
+−11.69 dB at 20 kHz (the first-order filter: −1.00 and −6.67 dB). v1 stays within 0.62 V to 1.18 V on a full step,
+inside the op-amp's output range. `design/biquad.py` derives the ratios and writes `design/biquad.md`.
+
+Op-amp A is on the bias block's first 5 uA leg and op-amp B on its second, ibias2. C1b's phase-1 switch is a
+transmission gate in series with 75 kOhm of res_high_po, so C1b's 3 pF charges from v1 with a time constant
+near 225 ns, and the lowest vga in phase 1 stays near −0.01 V instead of following a sagging v1 below VSS.
+S3b, its phase-2 switch, is slow like the filter's S3 and 1.5 times as wide, because C1b is 1.5 times C1. Hold
+and buffer gate phase 2 on both integrators, and reference-step mode shows the second-order step, which
+overshoots by about 4.5%. The output is vin plus twice op-amp A's offset.
+
+The noise is the biquad's own: `model/sc_biquad.py` derives the sampled noise gains from its difference equations
+(B's held noise with a memory gain of 1.21 in power, A's held noise 0.27, C1b's phase-1 sample of v1 0.67 rms
+and Cv's 0.63 rms), `benches/biquad_noise.sp` runs .noise of each op-amp in each phase, and
+`benches/biquad_noise_total.py` adds the kT/C of C1a, C4, C1b and C3.
+
+BIQUAD_RESULTS
+
 ## Layout
 
 Three blocks are drawn, each by one short klayout.db script in `layout/`, and each has a sign-off configuration
@@ -253,13 +300,14 @@ corner, and prints its corner frequency and 1 kHz gain. The second passes the te
 `make test` runs the Python tests and then `signoff run` on every configuration. `signoff/opamp.toml`,
 `signoff/sc_network.toml` and `signoff/bias.toml` check the drawn blocks (see Layout below).
 `signoff/sc_filter.toml` runs every bench at every corner with the drawn blocks extracted and holds each figure to
-its limit. The sign-off command `signoff` is a required tool. Only a run whose
+its limit, and `signoff/sc_biquad.toml` does the same for the biquad with the op-amp and bias extracted. The sign-off command `signoff` is a required tool. Only a run whose
 last line is SIGNOFF PASS is signed off. Rows that are not met yet stand in `signoff/pending`, which `.ci/run`
 prints. `make sizing` prints the op-amp's sizing from the settling-time solver. `make layout` draws the op-amp
 core, the capacitor network and the bias into `build/layout/`, and `make layout-picture` writes their pictures in
 `doc/`. `make flow`
 runs the controller's flow alone. Longer runs stay outside CI and record their results: `make crossings`
-writes `doc/crossings.md`, `make droop` measures how fast a held output droops at 85 C, and `make response`
+writes `doc/crossings.md`, `make biquad-crossings` runs the biquad's tone and settling at the hot fast-PMOS
+crossings into `doc/biquad_crossings.md`, `make droop` measures how fast a held output droops at 85 C, and `make response`
 runs the tone at seven frequencies at typical. `make long-tone` runs a 0.6 Vpp tone over 2000 samples at
 ss_hot and tt for its distortion (`doc/long_tone.md`), and `make noise-split CORNER=tt` prints who makes the
 output noise at a corner. `make datasheet-plots` draws the datasheet's plots from a
@@ -276,13 +324,13 @@ first on the path, so the benches' Python scripts run there.
 
 | Path | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block, and the top level `sc_filter.spice` |
+| `ip/` | one SPICE subcircuit a block, the first-order top level `sc_filter.spice` and the biquad's `sc_biquad.spice` with its network |
 | `layout/` | the klayout.db scripts that draw the op-amp core, the capacitor network and the bias, and the one that pictures a layout |
 | `rtl/` | the mode controller |
-| `benches/` | ngspice decks and the fragments they share (`*.inc`: the whole filter with its clock, the converting SAR, the tone record, the unity-gain loop), `sample_gain.py`, which fits the tone benches' samples, `crossings.py` with its configuration, the model bench and its decks, the noise bench and its per-device split, the long tone, and the controller's Icarus benches |
-| `model/` | the filter's behavioural model |
+| `benches/` | ngspice decks and the fragments they share (`*.inc`: the whole filter and the whole biquad with their clock, the converting SAR, the buffer-mode stimulus, the tone record, the unity-gain loop), the biquad's decks (`biquad_*`), `sample_gain.py`, which fits either product's tone samples, `crossings.py` with both products' configurations, the model bench and its decks, the noise bench and its per-device split, the long tone, and the controller's Icarus benches |
+| `model/` | the behavioural models of the filter and of the biquad |
 | `flow/` | the controller's flow script, its ORFS configuration and constraints, and its report reader |
-| `design/` | the settling-time solver and the op-amp sizing table it generates |
-| `signoff/` | the four sign-off configurations, the locked rows and the pending list |
+| `design/` | the settling-time solver and the op-amp sizing table it generates, and the biquad's capacitor ratios with the table they generate |
+| `signoff/` | the five sign-off configurations (three drawn blocks and two products), the locked rows and the pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its plots and their script, the design review, the log of design failures, the crossings record and the layout pictures |

@@ -411,16 +411,28 @@ so the two op-amps alone take 423.8 uW, and the row needs about 6% less current 
 first-order filter's settling (2.10 us at ss_hot against 2.5) and its noise, whose stretch row is already missed,
 so the op-amp was not cut for the biquad. The second part of the row, the biquad's power against the first-order
 filter's plus one more op-amp's (426.5 uW from the same run), holds with 1.0 uW to spare. This is the first
-recorded attempt, and the row stays listed in `signoff/pending` with its figure.
+recorded attempt, and the row stayed listed in `signoff/pending` with its figure.
 
 The second recorded attempt cut every current by trimming the bias: its six degeneration segments went from
-30 to 32 um long (R up 6.7%), drawn and extracted, in a trial branch at commit 9d9072d. At tt the biquad then drew
-397.5 uW and the first-order filter 200.5 uW, and the filter's noise at fs_hot was 147.5 uVrms against 147.4. But
-the biquad's own settling at ss_hot went from 2.354 to 2.416 us against 2.5, with the filter's 40 mismatch runs
-showing a spread near 0.12 us over its nominal die, and the filter's from 2.104 to 2.165 us (signoff sim of
-biquad_power at tt, biquad_settle, settle at ss_hot and noise at fs_hot, with the op-amp and the trimmed bias
-extracted). The biquad's settling is already the tighter row, because B's feedback factor is 26/41 against the
-filter's 22/32 and out drives C4 as well as C3 and the SAR. The trim was not taken.
+30 to 32 um long (R up 6.7%), drawn and extracted, in a trial copy of commit 9d9072d. At tt the biquad then drew
+397.5 uW and the first-order filter 200.5 uW, and the filter's noise at fs_hot was 147.5 uVrms against 147.4, but
+the filter's settling at ss_hot went from 2.104 to 2.165 us and the biquad's from 2.354 to 2.416 us, too near
+2.5 us for its mismatch runs (see the next entry). With S3b widened (commit 8e9b89e) the trimmed bias gave the
+biquad 2.149 us at ss_hot, a gain margin of 7.28 dB at ff_cold and a model error of -11.9% at fs_hot. The trim
+was not taken, because it moves every current of the op-amp off the 5 uA that `design/size_opamp.py` sizes it
+for and that each op-amp's bias leg is set to (signoff sim of biquad_power at tt, settle, biquad_settle at
+ss_hot, loop at ff_cold, model and noise at fs_hot, each in the trial copy).
+
+The third recorded attempt took the power from stage 3's rest current alone, which sets gm3 and through it the
+gain margin, and leaves the bias, stages 1 and 2, and so the noise and the slew rates, as they were. xm10 at W 168
+(35 uA) gave 400.8 uW, just over; at W 160 (33 uA) 394.3 uW with a gain margin of 6.28 dB at ff_cold. xm10 is now
+W 164 (34 uA at rest), drawn and extracted: 397.4 uW at tt, the first-order filter 200.6 uW, a gain margin of
+6.41 dB at ff_cold (7.38 before) and 6.51 dB at ff 85 C 1.62 V with low R and C, a phase margin of 63.8 degrees at
+ff_cold, the filter's settling 2.119 us at ss_hot (2.104 before), the op-amp's start-up 16.93 us at ss_hot, and
+the model's settling error -14.1% at fs_hot (-12.5 before) against at most 15% (signoff sim of biquad_power at
+tt, loop at ff_cold, the crossings configuration's loop at ff_hot, settle and startup at ss_hot and model at
+fs_hot, at commit 8e9b89e with xm10 at W 164). The row is met; the gain margin and the model's row keep less
+room than before.
 
 ## Biquad settling over 40 mismatch runs
 
