@@ -45,10 +45,10 @@ def transistor_samples(run, mode, corner):
     return readouts, sample_gain.sample(time, value, readouts)
 
 
-def settling_plot(run, name, path):
+def settling_plot(run, name, path, bench="settle", title="rising step into 10 pF"):
     figure, (step_axis, error_axis) = plt.subplots(1, 2, figsize=FIGURE_SIZE, constrained_layout=True)
     for corner in CORNERS:
-        data = np.loadtxt(run / "spec/settle" / corner / "settle_wave.txt", skiprows=1)
+        data = np.loadtxt(run / "spec" / bench / corner / "settle_wave.txt", skiprows=1)
         time = (data[:, 0] - STEP_START) * 1e6
         rising = data[:, 1]
         shown = (time >= -0.2) & (time <= 3.0)
@@ -57,7 +57,7 @@ def settling_plot(run, name, path):
         error_axis.semilogy(time[shown], np.maximum(error[shown], 1e-6) * 1e3, linewidth=1)
     error_axis.axhline(ALLOWED_ERROR * 1e3, color="black", linestyle="--", linewidth=0.8)
     error_axis.axvline(SETTLING_LIMIT_US, color="black", linestyle=":", linewidth=0.8)
-    step_axis.set(xlabel="time from phase 2 (us)", ylabel="out (V)", title="rising step into 10 pF")
+    step_axis.set(xlabel="time from phase 2 (us)", ylabel="out (V)", title=title)
     error_axis.set(xlabel="time from phase 2 (us)", ylabel="|error| (mV)", title="error and the 0.05% band",
                    ylim=(1e-3, 1e3))
     step_axis.legend(fontsize=7)
@@ -79,25 +79,34 @@ def response_points(response):
     return sorted(points)
 
 
-def response_plot(response, name, path):
-    points = response_points(response)
-    frequency = np.geomspace(100.0, 50e3, 400)
-    ideal = [20.0 * math.log10(sample_gain.ideal_gain(f, PERIOD)) for f in frequency]
-    figure, (gain_axis, error_axis) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True,
-                                                   constrained_layout=True, height_ratios=[2, 1])
-    gain_axis.semilogx(frequency, ideal, color="black", linewidth=1, label="ideal, p = 12/22")
-    gain_axis.semilogx([f for f, _ in points], [20.0 * math.log10(g) for _, g in points], "o", markersize=4,
-                       label="transistors, tt")
-    error_axis.semilogx([f for f, _ in points],
-                        [100.0 * (g / sample_gain.ideal_gain(f, PERIOD) - 1.0) for f, g in points], "o", markersize=4)
+def gain_figure():
+    """A gain plot over a plot of the error against the ideal, sharing the frequency axis."""
+    return plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, constrained_layout=True, height_ratios=[2, 1])
+
+
+def finish_gain_figure(figure, gain_axis, error_axis, title, error_label, name, path):
     error_axis.axhline(0.0, color="black", linewidth=0.6)
-    gain_axis.set(ylabel="gain (dB)", title="gain of the samples read at the end of phase 2, 0.5 Vpp")
-    error_axis.set(xlabel="frequency (Hz)", ylabel="against ideal (%)")
+    gain_axis.set(ylabel="gain (dB)", title=title)
+    error_axis.set(xlabel="frequency (Hz)", ylabel=error_label)
     for axis in (gain_axis, error_axis):
         axis.grid(True, which="both", linewidth=0.3)
     gain_axis.legend(fontsize=7)
     figure.suptitle(name, fontsize=8)
     figure.savefig(path, dpi=100)
+
+
+def response_plot(response, name, path):
+    points = response_points(response)
+    frequency = np.geomspace(100.0, 50e3, 400)
+    ideal = [20.0 * math.log10(sample_gain.ideal_gain(f, PERIOD)) for f in frequency]
+    figure, (gain_axis, error_axis) = gain_figure()
+    gain_axis.semilogx(frequency, ideal, color="black", linewidth=1, label="ideal, p = 12/22")
+    gain_axis.semilogx([f for f, _ in points], [20.0 * math.log10(g) for _, g in points], "o", markersize=4,
+                       label="transistors, tt")
+    error_axis.semilogx([f for f, _ in points],
+                        [100.0 * (g / sample_gain.ideal_gain(f, PERIOD) - 1.0) for f, g in points], "o", markersize=4)
+    finish_gain_figure(figure, gain_axis, error_axis, "gain of the samples read at the end of phase 2, 0.5 Vpp",
+                       "against ideal (%)", name, path)
 
 
 def spectrum_plot(run, name, path, corner):
@@ -215,26 +224,6 @@ BIQUAD_TABLE = [
 ]
 
 
-def biquad_settling_plot(run, name, path):
-    figure, (step_axis, error_axis) = plt.subplots(1, 2, figsize=FIGURE_SIZE, constrained_layout=True)
-    for corner in CORNERS:
-        data = np.loadtxt(run / "spec/biquad_settle" / corner / "settle_wave.txt", skiprows=1)
-        time = (data[:, 0] - STEP_START) * 1e6
-        rising = data[:, 1]
-        shown = (time >= -0.2) & (time <= 3.0)
-        step_axis.plot(time[shown], rising[shown], label=corner, linewidth=1)
-        error = np.abs(rising - rising[-1])
-        error_axis.semilogy(time[shown], np.maximum(error[shown], 1e-6) * 1e3, linewidth=1)
-    error_axis.axhline(ALLOWED_ERROR * 1e3, color="black", linestyle="--", linewidth=0.8)
-    error_axis.axvline(SETTLING_LIMIT_US, color="black", linestyle=":", linewidth=0.8)
-    step_axis.set(xlabel="time from phase 2 (us)", ylabel="out (V)", title="biquad, rising step into 10 pF")
-    error_axis.set(xlabel="time from phase 2 (us)", ylabel="|error| (mV)", title="error and the 0.05% band",
-                   ylim=(1e-3, 1e3))
-    step_axis.legend(fontsize=7)
-    figure.suptitle(name, fontsize=8)
-    figure.savefig(path, dpi=100)
-
-
 def biquad_points(run):
     """Gain against the ideal response at 1, 5 and 20 kHz at each corner, in dB, from the run's values."""
     figures = values(run)
@@ -253,23 +242,16 @@ def biquad_response_plot(run, name, path):
     points = biquad_points(run)
     frequency = np.geomspace(100.0, 50e3, 400)
     ideal = 20.0 * np.log10(np.abs(biquad.response(frequency)))
-    figure, (gain_axis, error_axis) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True,
-                                                   constrained_layout=True, height_ratios=[2, 1])
+    figure, (gain_axis, error_axis) = gain_figure()
     gain_axis.semilogx(frequency, ideal, color="black", linewidth=1, label="ideal sampled response of the units")
     for corner in CORNERS:
         tones = sorted(points[corner])
         measured = [20.0 * math.log10(abs(biquad.response([f])[0])) + error for f, error in tones]
         gain_axis.semilogx([f for f, _ in tones], measured, "o", markersize=4, label=corner)
         error_axis.semilogx([f for f, _ in tones], [error for _, error in tones], "o", markersize=4)
-    error_axis.axhline(0.0, color="black", linewidth=0.6)
     gain_axis.axhline(-3.0, color="black", linestyle=":", linewidth=0.6)
-    gain_axis.set(ylabel="gain (dB)", title="biquad, gain of the samples read at the end of phase 2")
-    error_axis.set(xlabel="frequency (Hz)", ylabel="against ideal (dB)")
-    for axis in (gain_axis, error_axis):
-        axis.grid(True, which="both", linewidth=0.3)
-    gain_axis.legend(fontsize=7)
-    figure.suptitle(name, fontsize=8)
-    figure.savefig(path, dpi=100)
+    finish_gain_figure(figure, gain_axis, error_axis, "biquad, gain of the samples read at the end of phase 2",
+                       "against ideal (dB)", name, path)
 
 
 def biquad_limits():
@@ -297,7 +279,8 @@ def main():
         if arguments.table:
             print()
             print(electrical_table(biquad_run, BIQUAD_TABLE, biquad_limits()))
-        biquad_settling_plot(biquad_run, arguments.biquad[1], ROOT / "doc/datasheet_biquad_settling.png")
+        settling_plot(biquad_run, arguments.biquad[1], ROOT / "doc/datasheet_biquad_settling.png",
+                      bench="biquad_settle", title="biquad, rising step into 10 pF")
         biquad_response_plot(biquad_run, arguments.biquad[1], ROOT / "doc/datasheet_biquad_response.png")
 
     settling_plot(arguments.run, arguments.name, ROOT / "doc/datasheet_settling.png")
