@@ -1,4 +1,10 @@
 * Whole filter on a DC input, settled output samples against the input
+
+* The summing node floats between phases, so each Newton step's residual current stays on it as charge, as in
+* long_tone.sp. At the default reltol that scatters the settled samples by up to 30 uV from period to period (mismatch
+* run 20 at ss_hot), as much as the settled check below allows; at 1e-4 they agree within 1 uV.
+.options reltol=1e-4
+
 .include whole_filter.inc
 
 * 0.9 V through the 1 kOhm source

@@ -444,3 +444,12 @@ S3b dumped it with 1.5 times S3's time constant. S3b is now 0.63 wide, which giv
 2.084 us on the nominal die and 2.013 to 2.245 us over the same 40 runs. On a full rising step vgb then dips to
 -0.228 V in phase 2, as the filter's vg does on its full step, against -0.188 V before (the same bench with a
 measure of vgb's low added in a trial copy).
+
+## Unsettled DC samples from solver scatter
+
+In the CI run of commit c61704d, mismatch run 20 of the DC-level bench at ss_hot printed no error_mv: its four
+samples at edges 17 to 20 spread over 31.5 uV, against the 30 uV that the bench takes as settled. Read out to
+edge 40 in the same environment, the output had settled by edge 12 and then jumped by 10 to 20 uV from period
+to period without a trend: the summing node floats between phases, so each Newton step's residual stays on it as
+charge, which the long tone had already shown. At reltol 1e-4 the same run settles to within 1 uV by edge 14 and
+its mean moves by 2 uV; the bench now runs at that tolerance, in about twice the time.
