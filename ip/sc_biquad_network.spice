@@ -55,8 +55,9 @@ xs7 c3t p2e vgb vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd
 
 * S8 and Cv, phase-1 capacitor on vgb
 * A SAR reconnecting from the far end of the range kicks vgb through C2 while S4b and S7 are open, as in the
-* first-order network, and Cv halves that dip.
-xs8 vgb p1e cvt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as S8 of the first-order network
+* first-order network, and Cv halves that dip. The SAR's edge takes about 3 ns, so S8 must pass it to Cv: at
+* the first-order network's W 2 vgb dipped to -0.153 V at ss_hot, and more Cv barely helped (-0.149 V at 16 units).
+xs8 vgb p1e cvt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ twice S8 of the first-order network, vgb -0.128 V at ss_hot
 xcv_0 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 0.2 pF, 2.4 pF in all
 xcv_1 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcv_2 cvt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
