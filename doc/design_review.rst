@@ -307,7 +307,10 @@ revision of the op-amp.
      - Signal-dependent leak on vgA, fails THD, DC and gain
      - C1b's phase-1 switch is a transmission gate in series with 75 kOhm of res_high_po (xr1b), which holds
        the peak current near 16 uA and puts C1b's time constant near 225 ns. S3b, its phase-2 switch, is slow
-       like S3, 1.5 times as wide for C1b's 1.5 times C1, so op-amp B follows C1b's charge.
+       like S3, 1.5 times as wide for C1b's 1.5 times C1, so op-amp B follows C1b's charge. Simulated without
+       the resistor, vga dips to -0.04 to -0.07 V at tt, ss_hot and ss_cold rather than the -0.35 to -0.6 V
+       found for a class-A stage 3, because the class-AB stage sources on demand; with it, -0.013 V. S8 is
+       twice the first-order network's, so that Cv takes the SAR's fast kick on vgb.
      - vga_phase1_low and vgb_phase1_low rows (at least -0.15 V) at the five corners, read over the phases 1 of
        the biquad's tone; ``make biquad-crossings`` at the three hot fast-PMOS crossings
        (``doc/biquad_crossings.md``); tone_thd, tone_gain_error and gain_error rows of ``signoff/sc_biquad.toml``

@@ -453,3 +453,28 @@ edge 40 in the same environment, the output had settled by edge 12 and then jump
 to period without a trend: the summing node floats between phases, so each Newton step's residual stays on it as
 charge, which the long tone had already shown. At reltol 1e-4 the same run settles to within 1 uV by edge 14 and
 its mean moves by 2 uV; the bench now runs at that tolerance, in about twice the time.
+
+## Biquad's vgb below -0.15 V at ss_hot
+
+In the CI run of commit c61704d the lowest vgb in phase 1 was -0.1533 V at ss_hot against at least -0.15 V
+(-0.122 to -0.147 V at the other corners). It comes 3 us into phase 1, when the SAR reconnects its 10 pF from
+0.65 V with out near 1.15 V: out falls by 0.30 V within a few nanoseconds and C2 carries half of that onto vgb.
+Cv is there to share it, but S8 (W 2, as in the first-order network) has about as long a time constant into Cv as
+the SAR's edge, so 14 and 16 units of Cv gave only -0.151 and -0.149 V (signoff sim of biquad_tone at ss_hot in
+trial copies). S8 is now W 4: -0.128 V at ss_hot (W 6 gave -0.125 V), with the tone's gain, distortion and DC
+level unchanged to within 0.001%, 1 dB and 0.01 mV. The stage-3 rest current cut for the power row had made the
+dip deeper by about 3 mV, because xm10 sources the SAR's charge.
+
+## Planted CA-on-out fault not caught
+
+The fault that returns CA's units to out (`tests/faults/ca_on_out.patch`) was meant to fail op-amp A's phase
+margin row. In the CI run of commit c61704d it left A with no loop of its own, so the loop bench printed no
+phase margin at all ("the loop gain starts at 9.55 dB and 97.3 deg, not as a stable negative-feedback loop"),
+and signoff counts a missing figure as an error of the row, not as a row that went from met to missed. No change
+of CA can lower A's phase margin, because CA sets A's feedback factor and less of it only adds margin. The fault
+stays in the configuration and is listed in `signoff/pending`. A second fault, CA drawn with half its units
+(`tests/faults/ca_half_units.patch`), doubles k and moves the -3 dB frequency to 18.97 kHz at tt, and the
+corner-frequency row catches it (signoff sim of biquad_corner at tt with the patch applied in a trial copy).
+Without the 75 kOhm in C1b's phase-1 switch, vga dipped to -0.043 to -0.067 V at tt, ss_hot and ss_cold, five
+times the -0.013 V with it but inside the -0.15 V row, so that case was not planted: the class-AB output stage
+sources C1b's charge faster than the class-A stage that finding 30 of the review assumed.
