@@ -253,7 +253,8 @@ inside the op-amp's output range. `design/biquad.py` derives the ratios and writ
 Op-amp A is on the bias block's first 5 uA leg and op-amp B on its second, ibias2. C1b's phase-1 switch is a
 transmission gate in series with 75 kOhm of res_high_po, so C1b's 3 pF charges from v1 with a time constant
 near 225 ns, and the lowest vga in phase 1 stays near −0.01 V instead of following a sagging v1 below VSS.
-S3b, its phase-2 switch, is slow like the filter's S3 and 1.5 times as wide, because C1b is 1.5 times C1. Hold
+S3b, its phase-2 switch, is slow like the filter's S3 and 1.5 times as wide, because C1b is 1.5 times C1. S8
+is twice the filter's, so that Cv takes the SAR's kick on vgb within the SAR's few-nanosecond edge. Hold
 and buffer gate phase 2 on both integrators, and reference-step mode shows the second-order step, which
 overshoots by about 4.5%. The output is vin plus twice op-amp A's offset.
 
