@@ -40,7 +40,7 @@ each product's rows are judged in its own configuration:
                                                          test_mux ─ R_iso ─ test_pin (100 pF)
   clk ────────────── clock_gen ── φ1 φ1e φ2 φ2e, input select, re-timed mode lines
   test_en, mode_in ─ mode_control ── hold, ref_en, ref_sel, mux_en
-  bias (beta multiplier, start-up) ── ibias to the op-amp, ibias2 unused (for a second op-amp)
+  bias (beta multiplier, start-up) ── ibias to the op-amp, ibias2 unused (the biquad's op-amp B)
 ```
 
 The output follows
@@ -153,20 +153,34 @@ window is 0.13 to 0.29 ns (`signoff sim benches/crossings.toml retime_hold` at c
 ## Results
 
 The table below is `build/signoff/sc_filter/spec/table.md` from the CI run (`.ci/run` on a clean clone with an
-empty HOME, 1,572 s) of commit c9502e4, with its Status column reworded to say what was simulated. Every bench of
-the filter simulates the C-only extractions of the drawn op-amp core, capacitor network and bias together, and
-the clock generator, test mux and top-level wiring as schematics with estimated wire loads. Signoff's own status
-reads "on the schematic" for the rows whose benches include those schematics. The clock generator's rows involve
-no drawn block, the controller's rows come from Icarus and the stock flow, and the model's rows compare the model
-with the extracted blocks at the same corner. All four configurations ended SIGNOFF PASS in that run, and all ten
-fault entries were caught. They plant eight faults: four in the op-amp's circuit, one in each drawn layout and
-one in the controller. Two of the circuit faults are judged on both the settling and the model rows. A starved
-class-AB stage 3 (xm10 at a third of its width) moves the model's falling slew rate, and a class-AB gate resistor
-returned to the filtered bias line leaves a slow tail that the model does not see. The noise estimate is a
-stretch row and stays listed in `signoff/pending` with its figures. `doc/datasheet.md` gives the same results for
-users.
+empty HOME, 1,860 s for all five configurations) of commit f4b000d, with its Status column reworded to say what
+was simulated. Every bench of the filter simulates the C-only extractions of the drawn op-amp core, capacitor
+network and bias together, and the clock generator, test mux and top-level wiring as schematics with estimated
+wire loads. Signoff's own status reads "on the schematic" for the rows whose benches include those schematics.
+The clock generator's rows involve no drawn block, the controller's rows come from Icarus and the stock flow, and
+the model's rows compare the model with the extracted blocks at the same corner. In that run the op-amp, the
+capacitor network, the bias and the filter ended SIGNOFF PASS, and all ten of their fault entries were caught.
+They plant eight faults: four in the op-amp's circuit, one in each drawn layout and one in the controller. Two of
+the circuit faults are judged on both the settling and the model rows. A starved class-AB stage 3 (xm10 at a
+third of its width) moves the model's falling slew rate, and a class-AB gate resistor returned to the filtered
+bias line leaves a slow tail that the model does not see. The noise estimate is a stretch row and stays listed in
+`signoff/pending` with its figures. The biquad's configuration ended SIGNOFF OPEN, with every row met and one of
+its two planted faults listed in `signoff/pending` (The biquad, below). `doc/datasheet.md` gives the same results
+for users.
 
-Against the CI run of commit 359ee5c, which simulated the network and the bias as schematics with estimated wire
+Against the CI run of commit c9502e4, stage 3 rests at 34 uA instead of 42 uA (xm10 at W 164, not 200), so that
+the biquad's two op-amps stay within its 400 uW row (`doc/failures.md`). The filter's power went from 214.6 to
+200.6 uW. The least gain margin went from 7.38 to 6.41 dB (ff_cold) and with the test pin from 7.52 to 6.59 dB,
+against 6 dB, and the least phase margin from 62.2 to 61.6 degrees (fs_hot). The worst settling moved from 2.104
+to 2.119 us (ss_hot) and over the 40 mismatch runs from 2.227 to 2.246 us. The model's settling error went from
+-12.5% at fs_hot to -14.2% at ss_hot (-14.1% at fs_hot), against 15%. The output noise went from 108.8 to 147.4
+uVrms to 111.9 to 150.8 uVrms. The transistor THD of the 1 kHz tone went from -77.5 dBc (fs_hot) to -83.5 dBc at
+worst (ss_cold, -87.0 at fs_hot). The step-dependent end error went from -0.070 to +0.099 mV to -0.079 to +0.105
+mV. The DC-level bench now runs at reltol 1e-4, and the output's DC error over the mismatch runs went from -4.87
+to +5.74 mV to -4.89 to +5.71 mV. The offset, the corner frequency, the start-up times, the headroom, the
+test-pin error and the DC gain moved by under 0.5% of their figures or not at all.
+
+Earlier, against the CI run of commit 359ee5c (the drawn network and bias in the CI run of c9502e4), which simulated the network and the bias as schematics with estimated wire
 and plate loads, the worst settling moved from 1.985 to 2.104 us (ss_hot) and over the 40 mismatch runs from
 2.082 to 2.227 us, because the extraction adds about 110 fF from vg to vss (mostly the vss grid between the
 capacitor units) and the bottom plates' real parasitics. The corner frequency moved from 9.958 to 9.959 kHz. The
@@ -181,29 +195,29 @@ phase and gain margins, the test-pin error and the headroom moved by under 0.5% 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 0.05% settling of a 0.65 V to 1.15 V output step into 10 pF, integrate-phase feedback | at most 2.5 | 2.1035 | us | ss_hot | 1.2008 | 2.1035 | met, drawn blocks extracted |
-| 0.05% settling, every one of 40 fixed-seed mismatch runs | at most 2.5 | 2.2268 | us | ss_hot sample 11 | 2.0008 | 2.2268 | met, drawn blocks extracted |
-| open-loop DC gain | at least 80 | 114.66 | dB | fs_hot | 114.66 | 120.07 | met, drawn blocks extracted |
-| phase margin in unity gain with 10 pF | at least 55 | 62.174 | deg | fs_hot | 62.174 | 67.19 | met, drawn blocks extracted |
-| phase margin in unity gain with 10 pF and the test-pin network attached | at least 55 | 61.802 | deg | fs_hot | 61.802 | 66.863 | met, drawn blocks extracted |
-| untrimmed input offset, mean magnitude plus three sigma of 40 runs | at least -10, at most 10 | 2.6188 | mV | ss_hot, 3sigma of 40 samples | -2.5403 | 2.6188 | met, drawn blocks extracted |
-| bias start-up after a 10 us supply ramp | at most 20 | 11.89 | us | ss_cold | 10.455 | 11.89 | met, drawn blocks extracted |
-| corner frequency from a tone's gain | at least 9.6, at most 10.4 | 9.9587 | kHz | tt | 9.9587 | 9.9587 | met, drawn blocks extracted |
-| gain of a 1 kHz, 0.5 Vpp tone over two periods against the ideal filter | at least -1, at most 1 | 0.043159 | % | fs_hot | 0.020083 | 0.043159 | met, drawn blocks extracted |
-| settled test-pin voltage against the output node in buffer mode | at least -1, at most 1 | -0.265 | mV | ff_cold | -0.265 | -0.168 | met, drawn blocks extracted |
-| supply power while filtering | at most 220 | 214.62 | uW | tt | 214.62 | 214.62 | met, drawn blocks extracted |
+| 0.05% settling of a 0.65 V to 1.15 V output step into 10 pF, integrate-phase feedback | at most 2.5 | 2.1193 | us | ss_hot | 1.2168 | 2.1193 | met, drawn blocks extracted |
+| 0.05% settling, every one of 40 fixed-seed mismatch runs | at most 2.5 | 2.246 | us | ss_hot sample 11 | 2.0152 | 2.246 | met, drawn blocks extracted |
+| open-loop DC gain | at least 80 | 114.63 | dB | fs_hot | 114.63 | 120.05 | met, drawn blocks extracted |
+| phase margin in unity gain with 10 pF | at least 55 | 61.595 | deg | fs_hot | 61.595 | 66.767 | met, drawn blocks extracted |
+| phase margin in unity gain with 10 pF and the test-pin network attached | at least 55 | 61.169 | deg | fs_hot | 61.169 | 66.382 | met, drawn blocks extracted |
+| untrimmed input offset, mean magnitude plus three sigma of 40 runs | at least -10, at most 10 | 2.6178 | mV | ss_hot, 3sigma of 40 samples | -2.5413 | 2.6178 | met, drawn blocks extracted |
+| bias start-up after a 10 us supply ramp | at most 20 | 11.89 | us | ss_cold | 10.462 | 11.89 | met, drawn blocks extracted |
+| corner frequency from a tone's gain | at least 9.6, at most 10.4 | 9.959 | kHz | tt | 9.959 | 9.959 | met, drawn blocks extracted |
+| gain of a 1 kHz, 0.5 Vpp tone over two periods against the ideal filter | at least -1, at most 1 | 0.030122 | % | fs_hot | 0.020173 | 0.030122 | met, drawn blocks extracted |
+| settled test-pin voltage against the output node in buffer mode | at least -1, at most 1 | -0.265 | mV | ff_cold | -0.265 | -0.165 | met, drawn blocks extracted |
+| supply power while filtering | at most 220 | 200.59 | uW | tt | 200.59 | 200.59 | met, drawn blocks extracted |
 | checks failed while the whole filter is loaded serially with each of its four modes | at most 0 | 0 |  | tt | 0 | 0 | met, drawn blocks extracted |
-| model's settling time against the transistors' at the same corner | at least -15, at most 15 | -12.48 | % | fs_hot | -12.48 | -3.746 | met, drawn blocks extracted |
-| THD of 0.6 Vpp at 1 kHz over 4096 samples, from the model | at most -66 | -85.162 | dBc | ss_cold | -103.89 | -85.162 | met, drawn blocks extracted (stretch) |
-| integrated output noise, estimated from .noise plus kT/C | at most 120 | 147.41 | uV | fs_hot | 108.83 | 147.41 | missed, drawn blocks extracted (stretch) |
+| model's settling time against the transistors' at the same corner | at least -15, at most 15 | -14.21 | % | ss_hot | -14.21 | -4.5292 | met, drawn blocks extracted |
+| THD of 0.6 Vpp at 1 kHz over 4096 samples, from the model | at most -66 | -85.332 | dBc | ss_cold | -106.27 | -85.332 | met, drawn blocks extracted (stretch) |
+| integrated output noise, estimated from .noise plus kT/C | at most 120 | 150.82 | uV | fs_hot | 111.85 | 150.82 | missed, drawn blocks extracted (stretch) |
 | failed checks of the controller's self-checking bench in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
 | controller outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus |
 | routing, DRC and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met, stock flow |
 | worst setup slack over the slow and fast corners | at least 0 | 4999.4 | ns | tt | 4999.4 | 4999.4 | met, stock flow |
 | worst hold slack over the slow and fast corners | at least 0 | 0.166 | ns | tt | 0.166 | 0.166 | met, stock flow |
-| change of the held output when the SAR reconnects its 10 pF in phase 1 from the far end of the output range | at most 1 | 0.007 | mV | ff_cold | 0.002 | 0.007 | met, drawn blocks extracted |
-| peak-to-peak output 6 us after a 10 mV unity-gain step with 10 pF, which an oscillating inner loop fails | at most 1 | 0.00031041 | mV | ss_hot | 0.00013413 | 0.00031041 | met, drawn blocks extracted |
-| the same step with the test-pin network attached | at most 1 | 0.00032976 | mV | ss_hot | 0.00010355 | 0.00032976 | met, drawn blocks extracted |
+| change of the held output when the SAR reconnects its 10 pF in phase 1 from the far end of the output range | at most 1 | 0.009 | mV | ff_cold | 0.003 | 0.009 | met, drawn blocks extracted |
+| peak-to-peak output 6 us after a 10 mV unity-gain step with 10 pF, which an oscillating inner loop fails | at most 1 | 0.00029804 | mV | ss_hot | 0.00013151 | 0.00029804 | met, drawn blocks extracted |
+| the same step with the test-pin network attached | at most 1 | 0.00032084 | mV | ss_hot | 9.3547e-05 | 0.00032084 | met, drawn blocks extracted |
 | least lead of an early phase over its late phase, over every edge | at least 5 | 7.3293 | ns | ff_cold | 7.3293 | 25.719 | met on the schematic |
 | least non-overlap between the two phase families, over every edge | at least 5 | 7.6718 | ns | ff_cold | 7.6718 | 29.678 | met on the schematic |
 | highest phase-2 level while hold is set, from the edge that enters hold to the half period after its release | at most 0.2 | 0.010534 | V | ss_cold | 0.0010223 | 0.010534 | met on the schematic |
@@ -211,27 +225,29 @@ phase and gain margins, the test-pin error and the headroom moved by under 0.5% 
 | largest non-overlap between the two phase families | at most 100 | 32.887 | ns | ss_cold | 8.3827 | 32.887 | met on the schematic |
 | highest level on an input-select line that must stay off while the references swap | at most 0.2 | 0.011304 | V | ff_cold | 0.0074573 | 0.011304 | met on the schematic |
 | shortest phase-2 pulse, which the settling budget needs whole | at least 4500 | 4935.7 | ns | ss_hot | 4935.7 | 4982.3 | met on the schematic |
-| first sample after buffer and hold modes, against charge balance on the held output | at least -5, at most 5 | 0.71304 | mV | ff_cold | 0.24555 | 0.71304 | met, drawn blocks extracted |
+| first sample after buffer and hold modes, against charge balance on the held output | at least -5, at most 5 | 0.71535 | mV | ff_cold | 0.24396 | 0.71535 | met, drawn blocks extracted |
 | checks failed while the whole filter is loaded serially with each of its four modes, at every corner | at most 0 | 0 |  | tt | 0 | 0 | met, drawn blocks extracted |
 | clock generator's average supply current over three periods of normal operation, which off-state leakage would raise | at most 1 | 0.24832 | uA | fs_hot | 0.1028 | 0.24832 | met on the schematic |
-| largest walk of the held output over 40 periods in hold and in buffer mode, with the SAR reconnecting every period from the far end of the output range or from the held level | at most 1 | 0.125 | mV | ff_cold | 0.032 | 0.125 | met, drawn blocks extracted |
-| THD of the transistor filter's samples of a 1 kHz, 0.5 Vpp tone over two periods | at most -66 | -77.529 | dBc | fs_hot | -97.981 | -77.529 | met, drawn blocks extracted |
-| DC level of the tone's samples against the input's 0.9 V | at least -5, at most 5 | 0.83427 | mV | ff_cold | 0.59793 | 0.83427 | met, drawn blocks extracted |
-| settled output against a 0.9 V DC input | at least -20, at most 20 | 0.83098 | mV | ff_cold | 0.5842 | 0.83098 | met, drawn blocks extracted |
-| settled output against a 0.9 V DC input, mean plus and minus three sigma of 40 runs | at least -20, at most 20 | 5.7377 | mV | ss_hot, 3sigma of 40 samples | -4.8671 | 5.7377 | met, drawn blocks extracted |
-| end error of the rising step against charge balance, less that of the falling step | at least -0.25, at most 0.25 | 0.0993 | mV | ff_cold | -0.070209 | 0.0993 | met, drawn blocks extracted |
+| largest walk of the held output over 40 periods in hold and in buffer mode, with the SAR reconnecting every period from the far end of the output range or from the held level | at most 1 | 0.127 | mV | tt | 0.039 | 0.127 | met, drawn blocks extracted |
+| THD of the transistor filter's samples of a 1 kHz, 0.5 Vpp tone over two periods | at most -66 | -83.544 | dBc | ss_cold | -98.291 | -83.544 | met, drawn blocks extracted |
+| DC level of the tone's samples against the input's 0.9 V | at least -5, at most 5 | 0.83099 | mV | ff_cold | 0.57413 | 0.83099 | met, drawn blocks extracted |
+| settled output against a 0.9 V DC input | at least -20, at most 20 | 0.82615 | mV | ff_cold | 0.55088 | 0.82615 | met, drawn blocks extracted |
+| settled output against a 0.9 V DC input, mean plus and minus three sigma of 40 runs | at least -20, at most 20 | 5.7091 | mV | ss_hot, 3sigma of 40 samples | -4.8851 | 5.7091 | met, drawn blocks extracted |
+| end error of the rising step against charge balance, less that of the falling step | at least -0.25, at most 0.25 | 0.10497 | mV | ff_cold | -0.079054 | 0.10497 | met, drawn blocks extracted |
 | thermal noise density of a lone res_high_po against sqrt(4kTR), which a noiseless resistor model fails | at least 0.8, at most 1.25 | 1 |  | tt | 1 | 1 | met, kit resistor alone |
 | latest hold-line change after a rising clk edge that the clock generator still takes at that edge, on a 100 ps vernier, which the controller's minimum output delay of 0.5 ns must clear | at most 0.4 | 0.295 | ns | ss_cold | 0.1223 | 0.295 | met on the schematic |
-| op-amp supply current within 1% of its final value after a 10 us supply ramp, which a slow filter on a bias line would delay | at most 20 | 16.962 | us | ss_hot | 13.153 | 16.962 | met, drawn blocks extracted |
-| least drain-source voltage over vdsat of the op-amp's current sources, stage 2's input, mirrors and pair, with out at 0.65 V and at 1.15 V | at least 50 | 119.2 | mV | ss_cold | 119.2 | 355.1 | met, drawn blocks extracted |
-| gain margin in unity gain with 10 pF, over the output range | at least 6 | 7.3781 | dB | ff_cold | 7.3781 | 8.6309 | met, drawn blocks extracted |
-| the same gain margin with the test-pin network attached | at least 6 | 7.5226 | dB | ff_cold | 7.5226 | 8.7589 | met, drawn blocks extracted |
+| op-amp supply current within 1% of its final value after a 10 us supply ramp, which a slow filter on a bias line would delay | at most 20 | 16.932 | us | ss_hot | 13.22 | 16.932 | met, drawn blocks extracted |
+| least drain-source voltage over vdsat of the op-amp's current sources, stage 2's input, mirrors and pair, with out at 0.65 V and at 1.15 V | at least 50 | 119.2 | mV | ss_cold | 119.2 | 348.9 | met, drawn blocks extracted |
+| gain margin in unity gain with 10 pF, over the output range | at least 6 | 6.4109 | dB | ff_cold | 6.4109 | 7.6106 | met, drawn blocks extracted |
+| the same gain margin with the test-pin network attached | at least 6 | 6.5905 | dB | ff_cold | 6.5905 | 7.7719 | met, drawn blocks extracted |
 
 `make crossings` ran each block's shortest bench, the hold walk and the headroom bench at seven crossings of the
 ranges at commit 3e6fa79 (`doc/crossings.md`). Every row holds there except the step-dependent end error, which
 reaches -0.73 to -0.86 mV at 85 C and 1.62 V with fast PMOS (ff and sf), and stays listed in `signoff/pending`.
 The least headroom there is 78 mV (ss 85 C 1.62 V with low R and C), the least gain margin 7.4 dB (ff 85 C
-1.62 V), and the largest hold walk 0.63 mV at sf 85 C 1.62 V.
+1.62 V), and the largest hold walk 0.63 mV at sf 85 C 1.62 V. `make crossings` was not run again after stage 3's
+rest current went to 34 uA; the loop bench alone then gave a gain margin of 6.51 dB at ff 85 C 1.62 V with low R
+and C (signoff sim of the crossings configuration's loop bench with the op-amp of commit c61704d).
 
 ## The biquad
 
@@ -263,18 +279,50 @@ The noise is the biquad's own: `model/sc_biquad.py` derives the sampled noise ga
 and Cv's 0.63 rms), `benches/biquad_noise.sp` runs .noise of each op-amp in each phase, and
 `benches/biquad_noise_total.py` adds the kT/C of C1a, C4, C1b and C3.
 
-BIQUAD_RESULTS
+The table below is `build/signoff/sc_biquad/spec/table.md` from the same CI run of commit f4b000d, with its
+Status column reworded. Every biquad bench simulates the extracted op-amp core and bias (each op-amp its own
+copy), and the biquad's network, the clock generator and the test mux as schematics with estimated plate and wire
+loads; the biquad's network is not drawn. The configuration ended SIGNOFF OPEN: every row is met, and of its two
+planted faults, CA drawn with half its units is caught by the -3 dB frequency row (18.97 kHz), while CA returned
+to out leaves op-amp A with no loop to measure, so the loop bench prints no phase margin and signoff counts an
+error, not a caught fault; that fault stays listed in `signoff/pending`. `make biquad-crossings` runs the tone and
+the settling at the three hot fast-PMOS crossings (`doc/biquad_crossings.md`).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 0.05% settling of the output integrator's full 0.5 V phase-2 step into the SAR's 10 pF, the later of rising and falling | at most 2.5 | 2.1021 | us | ss_hot | 1.2282 | 2.1021 | met, op-amp and bias extracted |
+| 0.05% settling of the same steps, every one of 40 fixed-seed mismatch runs | at most 2.5 | 2.267 | us | ss_hot sample 11 | 2.0295 | 2.267 | met, op-amp and bias extracted |
+| -3 dB frequency of the sampled response, from p and k fitted to a 10 kHz tone's gain and phase, within 4% of 10 kHz | at least 9.6, at most 10.4 | 9.9829 | kHz | tt | 9.9829 | 9.9829 | met, op-amp and bias extracted |
+| gain of a 1 kHz, 0.5 Vpp tone's samples against the ideal sampled response of the chosen units | at least -1, at most 1 | 0.0099664 | % | ff_cold | 0.0012225 | 0.0099664 | met, op-amp and bias extracted |
+| gain at 5 kHz against the ideal sampled response, from a 5 kHz and 20 kHz pair fitted together | at least -0.3, at most 0.3 | 0.0010287 | dB | fs_hot | 0.00010373 | 0.0010287 | met, op-amp and bias extracted |
+| gain at 20 kHz against the ideal sampled response, from the same pair | at least -0.3, at most 0.3 | 0.00048757 | dB | fs_hot | -0.00021422 | 0.00048757 | met, op-amp and bias extracted |
+| THD of the transistor biquad's samples of a 1 kHz, 0.5 Vpp tone over one period | at most -70 | -84.217 | dBc | ss_cold | -94.496 | -84.217 | met, op-amp and bias extracted |
+| lowest level of op-amp A's summing node over the phases 1 of the tone's window, as C1b samples v1 | at least -0.15 | -0.015371 | V | ss_cold | -0.015371 | -0.01378 | met, op-amp and bias extracted |
+| lowest level of op-amp B's summing node over the same phases 1 | at least -0.15 | -0.12832 | V | ss_hot | -0.12832 | -0.12012 | met, op-amp and bias extracted |
+| checks failed while the whole biquad is loaded serially with each of its four modes, its reference step against the ideal second-order step, at every corner | at most 0 | 0 |  | tt | 0 | 0 | met, op-amp and bias extracted |
+| settled test-pin voltage against the output node in buffer mode, with the SAR converting | at least -1, at most 1 | -0.569 | mV | ff_cold | -0.569 | -0.37 | met, op-amp and bias extracted |
+| phase margin of op-amp A around CA over v1's range, with C1a and C4 on vga as in phase 2 and with C1b sampling v1 as in phase 1 | at least 55 | 66.992 | deg | fs_hot | 66.992 | 70.589 | met, op-amp and bias extracted |
+| gain margin of op-amp A in the same loops | at least 6 | 11.265 | dB | fs_hot | 11.265 | 11.673 | met, op-amp and bias extracted |
+| supply power while filtering a 1 kHz tone | at most 400 | 397.42 | uW | tt | 397.42 | 397.42 | met, op-amp and bias extracted |
+| supply power over the first-order filter's plus one more op-amp's, from the same run | at most 0 | -0.8004 | uW | tt | -0.8004 | -0.8004 | met, op-amp and bias extracted |
+| latest of both op-amps' supply currents and both bias outputs within 1% of their final values after a 10 us supply ramp | at most 20 | 16.905 | us | ss_hot | 13.113 | 16.905 | met, op-amp and bias extracted |
+| integrated output noise of the biquad, estimated from .noise of each op-amp in each phase plus kT/C | at most 200 | 181.82 | uV | fs_hot | 135.82 | 181.82 | met, op-amp and bias extracted (stretch) |
+
+Its limits are the project's own, and none of them is locked. The settling is the output integrator's, which the
+SAR reads; op-amp A's output v1 is sampled by C1b over the whole of phase 1, so A has most of a period to settle.
+The first-order filter's rows are unchanged by the biquad, and its figures moved only with the op-amp's stage-3
+current (Results, above).
 
 ## Layout
 
 Three blocks are drawn, each by one short klayout.db script in `layout/`, and each has a sign-off configuration
 of kind analog with zero DRC errors in KLayout and Magic, an LVS match in Netgen, the C-only extraction, one row
 on the block alone and one planted layout fault that LVS catches. The figures are from the CI run of commit
-c9502e4.
+f4b000d.
 
 | Block | Script | Area | Extracted wiring | Row | Figure |
 |---|---|---|---|---|---|
-| op-amp core | `layout/opamp.py` | 32,863 um² | 2,625 fF | phase margin in unity gain with 10 pF, at least 55 degrees | 62.2 degrees (fs_hot) |
+| op-amp core | `layout/opamp.py` | 32,863 um² | 2,599 fF | phase margin in unity gain with 10 pF, at least 55 degrees | 61.6 degrees (fs_hot) |
 | capacitor network | `layout/sc_network.py` | 28,265 um² | 1,478 fF | DC gain and sampled pole with an ideal amplifier, within 0.1% of 1 and 12/22 | +0.036% and +0.038% (ff_cold) |
 | bias | `layout/bias.py` | 3,344 um² | 225 fF | ibias at tt within 1% of the schematic's 5.048 uA | 5.070 uA |
 
@@ -285,8 +333,8 @@ C1 and C3 sit in a checkerboard of two rows with C2 and then Cv in mirror image 
 and C1's and C3's top plates leave over the dummies alone, so that a floating c1t couples under 1 fF to vg. The
 switches sit in a row below with one bus a phase. The bias (`doc/bias_layout.png`) has its K = 4 core in a
 common centroid, its six degeneration segments in one row with a dummy at each end, the start-up chain, and its
-two output sinks interleaved. Its second output, ibias2, is for a second op-amp; the filter ties it to vss, where
-it draws nothing. The extracted ibias is 0.43% above the schematic's because the mirror is drawn in halves, which
+two output sinks interleaved. Its second output, ibias2, feeds the biquad's op-amp B; the filter ties it to vss,
+where it draws nothing. The extracted ibias is 0.43% above the schematic's because the mirror is drawn in halves, which
 fall in another model bin. The op-amp core is in `doc/opamp_layout.png`. The clock generator and the test mux are
 not drawn.
 
@@ -299,7 +347,7 @@ corner, and prints its corner frequency and 1 kHz gain. The second passes the te
     make test
 
 `make test` runs the Python tests and then `signoff run` on every configuration. `signoff/opamp.toml`,
-`signoff/sc_network.toml` and `signoff/bias.toml` check the drawn blocks (see Layout below).
+`signoff/sc_network.toml` and `signoff/bias.toml` check the drawn blocks (see Layout above).
 `signoff/sc_filter.toml` runs every bench at every corner with the drawn blocks extracted and holds each figure to
 its limit, and `signoff/sc_biquad.toml` does the same for the biquad with the op-amp and bias extracted. The sign-off command `signoff` is a required tool. Only a run whose
 last line is SIGNOFF PASS is signed off. Rows that are not met yet stand in `signoff/pending`, which `.ci/run`
