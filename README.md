@@ -283,7 +283,7 @@ The table below is `build/signoff/sc_biquad/spec/table.md` from the same CI run 
 Status column reworded. Every biquad bench simulates the extracted op-amp core and bias (each op-amp its own
 copy), and the biquad's network, the clock generator and the test mux as schematics with estimated plate and wire
 loads; the biquad's network is not drawn. The configuration ended SIGNOFF OPEN: every row is met, and of its two
-planted faults, CA drawn with half its units is caught by the -3 dB frequency row (18.97 kHz), while CA returned
+planted faults, CA drawn with half its units is caught by the -3 dB frequency row (18.97 kHz in that run's fault run), while CA returned
 to out leaves op-amp A with no loop to measure, so the loop bench prints no phase margin and signoff counts an
 error, not a caught fault; that fault stays listed in `signoff/pending`. `make biquad-crossings` runs the tone and
 the settling at the three hot fast-PMOS crossings (`doc/biquad_crossings.md`).
@@ -382,4 +382,4 @@ first on the path, so the benches' Python scripts run there.
 | `design/` | the settling-time solver and the op-amp sizing table it generates, and the biquad's capacitor ratios with the table they generate |
 | `signoff/` | the five sign-off configurations (three drawn blocks and two products), the locked rows and the pending list |
 | `tests/` | Python tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet with its plots and their script, the design review, the log of design failures, the crossings record and the layout pictures |
+| `doc/` | the datasheet with its plots and their script, the design review, the log of design failures, the two crossings records and the layout pictures |
