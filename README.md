@@ -286,7 +286,8 @@ loads; the biquad's network is not drawn. The configuration ended SIGNOFF OPEN: 
 planted faults, CA drawn with half its units is caught by the -3 dB frequency row (18.97 kHz in that run's fault run), while CA returned
 to out leaves op-amp A with no loop to measure, so the loop bench prints no phase margin and signoff counts an
 error, not a caught fault; that fault stays listed in `signoff/pending`. `make biquad-crossings` runs the tone and
-the settling at the three hot fast-PMOS crossings (`doc/biquad_crossings.md`).
+the settling at the three hot fast-PMOS crossings (`doc/biquad_crossings.md`, at commit f4b000d): every row holds
+there, with vgb's lowest at -0.123 to -0.128 V, vga's near -0.014 V and the settling at 1.42 to 1.98 us.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
