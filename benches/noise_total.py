@@ -74,28 +74,29 @@ def read_temperature(environment):
     return temp_c
 
 
-def measure(environment):
+def measure(environment, model_path=MODEL, names=FIGURES):
+    """Output noise from the run log's figures, in the order that the model's total_output_noise takes them."""
     folder = environment.get("SIGNOFF_DIR")
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set")
-    figures = read_figures(Path(folder) / "run.log")
+    figures = read_figures(Path(folder) / "run.log", names)
     temp_c = read_temperature(environment)
-    model = load_model()
+    model = load_model(model_path)
 
     # the model works in volts, the bench in microvolts
     try:
-        output = model.total_output_noise(1e-6 * figures["held_uvrms"], 1e-6 * figures["phase1_uvrms"], temp_c)
+        output = model.total_output_noise(*(1e-6 * figures[name] for name in names), temp_c)
         ktc = model.ktc_output_noise(temp_c)
     except model.ModelError as error:
         raise MeasurementError(str(error)) from None
     return {"output_uvrms": 1e6 * output, "ktc_uvrms": 1e6 * ktc}
 
 
-def main(environment=None):
+def main(environment=None, model_path=MODEL, names=FIGURES, program="noise_total"):
     try:
-        figures = measure(os.environ if environment is None else environment)
+        figures = measure(os.environ if environment is None else environment, model_path, names)
     except MeasurementError as error:
-        print(f"noise_total: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
