@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design"))
 import biquad  # noqa: E402
+import sample_gain  # noqa: E402
 
 PERIOD = 10e-6
 FIRST_EDGE = 5e-6
@@ -32,34 +33,15 @@ PIN_LIMIT = 2e-3
 ISOLATION_LEAST = 0.1
 
 
-class MeasurementError(Exception):
-    pass
+MeasurementError = sample_gain.MeasurementError
 
 
 def read_columns(path):
     """Time and the four waveforms from a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise MeasurementError(f"{path}: empty file")
-    header, rows = lines[0], lines[1:]
-    if tuple(name.lower() for name in header) != COLUMNS:
-        raise MeasurementError(f"{path}: first line must name {' '.join(COLUMNS)}, got {' '.join(header)!r}")
-    if not rows:
-        raise MeasurementError(f"{path}: header only, no data")
-    try:
-        data = np.array([[float(field) for field in fields] for fields in rows])
-    except ValueError:
-        raise MeasurementError(f"{path}: a data line is not numeric") from None
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS):
-        raise MeasurementError(f"{path}: every data line needs {len(COLUMNS)} columns")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: data holds nan or inf")
-    if np.any(np.diff(data[:, 0]) < 0.0) or data[-1, 0] <= data[0, 0]:
-        raise MeasurementError(f"{path}: time axis does not increase")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    time, names, data = sample_gain.read_columns(path, len(COLUMNS) - 1)
+    if tuple(name.lower() for name in ["time", *names]) != COLUMNS:
+        raise MeasurementError(f"{path}: first line must name {' '.join(COLUMNS)}, got {' '.join(['time', *names])!r}")
+    return dict(zip(COLUMNS, [time, *data.T]))
 
 
 def edge(k):
