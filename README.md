@@ -91,6 +91,10 @@ every mode line changes only at a rising clk edge.
 | 10 | hold | held | open |
 | 11 | reference step | running on vrefl and vrefh, swapped every 16 clocks | open |
 
+The held level sits slightly above the SAR's last sample before the mode, by the charge that the phase-2
+switches leave as they open at the edge that starts the mode, so a tester compares test_pin with the SAR's codes
+taken during buffer mode, not with the last code before it.
+
 ## Op-amp
 
 The op-amp (`ip/opamp.spice`) is a three-stage nested-Miller amplifier with its inputs at VSS: a

@@ -73,6 +73,12 @@ second rising edge and to 1 after the third, and reads test_pin once it has sett
 sampling vin in hold and buffer modes, so the first sample after test_en falls is a normal filter step from the
 held value.
 
+The held level sits slightly above the SAR's last sample before the mode. The rising clk edge that starts buffer
+or hold mode also ends the last normal phase 2, and the charge that the phase-2 switches leave as they open
+lifts the output above the level the SAR took; that lifted level is what the integrator holds and the test pin
+follows. A tester should therefore compare test_pin with the SAR's codes taken during buffer mode, not with the
+last code before it.
+
 A held output is kept by C2 alone. At 85 C it moves by up to 1.29 mV/ms (ff, 1.62 V), so a hold stays within
 1 mV for 0.78 ms (`make droop` at commit 04f3395, on the op-amp's first revision, and not run again). In the same
 modes the SAR may keep converting, and 40 such periods move the held output by at most 0.22 mV over the CI corners
